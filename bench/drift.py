@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# drift.py  Offset drift from a 27 C calibration to 125 C
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from swecal import measure  # noqa: E402
+from swecal.waveform import MeasureError  # noqa: E402
+
+CALIBRATION_TEMP = 27
+HOT_TEMP         = 125
+TRIM_NODES       = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+def header_at(header, temperature):
+    """The corner header with its temperature replaced."""
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature}", header, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError("header has no single .temp line")
+    return text
+
+
+def deck(source, header, netlist):
+    """A bench deck made runnable by hand, as signoff assembles one."""
+    lines = source.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def forced_deck(code, header, netlist):
+    """The untrimmed bench with the trim inputs tied to a given code."""
+    text = deck(ROOT / "bench" / "untrimmed.sp", header, netlist)
+    for bit, node in enumerate(reversed(TRIM_NODES)):
+        level = "dvdd_src" if (code >> bit) & 1 else "0"
+        text, count = re.subn(rf"^(r\w+\s+{node}\s+)\S+(\s+1k)$", rf"\g<1>{level}\g<2>", text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasureError(f"untrimmed bench has no single tie for {node}")
+    text, count = re.subn(r"^(rrnd\s+round\s+)\S+", r"\g<1>0", text, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError("untrimmed bench has no single tie for round")
+    return text
+
+
+def simulate(directory, name, text):
+    directory.mkdir(parents=True, exist_ok=True)
+    (directory / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (directory / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout, flags=re.MULTILINE):
+        raise MeasureError(f"{name}: ngspice failed, see {directory / (name + '.log')}")
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # Calibration at 27 C
+    calibration = work / "calibrate"
+    simulate(calibration, "stage", deck(ROOT / "bench" / "stage.sp", header_at(header, CALIBRATION_TEMP), netlist))
+    code = measure.stage(calibration)["trim_code"]
+
+    # Code held, offset at both temperatures
+    offsets = {}
+    for temperature in (CALIBRATION_TEMP, HOT_TEMP):
+        folder = work / f"held_{temperature}"
+        simulate(folder, "untrimmed", forced_deck(code, header_at(header, temperature), netlist))
+        offsets[temperature] = measure.untrimmed(folder)["offset_mv"] * 1e3
+
+    print(f"drift_code = {code}")
+    print(f"drift_base_uv = {offsets[CALIBRATION_TEMP]:.6g}")
+    print(f"drift_uv = {offsets[HOT_TEMP] - offsets[CALIBRATION_TEMP]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,242 @@
+# ---------------------------------------------------------------------------
+# measure.py  Offset, settling, gain and phase margin figures
+# ---------------------------------------------------------------------------
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+from swecal.waveform import MeasureError, crossings, read_table, value_at
+
+STAGE_GAIN = 2.0
+SETTLE_BAND = 1e-3
+SAMPLE_BEFORE_EDGE = 2e-9
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def input_referred_offset(times, vdiff, sample_times, gain=STAGE_GAIN):
+    """Mean output difference at the sample times, referred to the input."""
+    if not sample_times:
+        raise MeasureError("no conversion to measure the offset on")
+    outputs = [value_at(times, vdiff, when) for when in sample_times]
+    return sum(outputs) / len(outputs) / gain
+
+
+def settling_time(times, values, start, final_time, band=SETTLE_BAND):
+    """Time from start until the waveform last leaves the band around its final value.
+
+    The final value is the waveform at final_time, and the band is a share
+    of its magnitude.
+    """
+    if not start < final_time:
+        raise MeasureError("settling window is empty")
+    final = value_at(times, values, final_time)
+    if abs(final) < 1e-6:
+        raise MeasureError("final value is zero, so the band is undefined")
+    limit = band * abs(final)
+
+    last_outside = start
+    for when, value in zip(times, values):
+        if start <= when <= final_time and abs(value - final) > limit:
+            last_outside = when
+    return last_outside - start
+
+
+def dc_gain_db(frequencies, real, imaginary):
+    """Gain at the lowest frequency of an AC record, in dB."""
+    if not frequencies:
+        raise MeasureError("empty AC record")
+    lowest = min(range(len(frequencies)), key=lambda index: frequencies[index])
+    magnitude = abs(complex(real[lowest], imaginary[lowest]))
+    if magnitude <= 0:
+        raise MeasureError("zero gain at the lowest frequency")
+    return 20 * math.log10(magnitude)
+
+
+def phase_margin(frequencies, real, imaginary):
+    """Phase margin of a loop gain given with its negative sign taken out.
+
+    The loop gain must be positive and above unity at the lowest frequency.
+    Returns (margin in degrees, unity-gain frequency in Hz).
+    """
+    points = sorted(zip(frequencies, real, imaginary))
+    if len(points) < 2:
+        raise MeasureError("AC record too short for a phase margin")
+    gains = [complex(re, im) for _, re, im in points]
+
+    if abs(gains[0]) <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    if abs(math.degrees(cmath.phase(gains[0]))) > 45:
+        raise MeasureError("loop gain is not positive at the lowest frequency (sign or break point)")
+
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        step -= 360 * round(step / 360)
+        phases.append(phases[-1] + step)
+
+    for index in range(1, len(points)):
+        before, after = abs(gains[index - 1]), abs(gains[index])
+        if before >= 1 > after:
+            share = math.log(before) / (math.log(before) - math.log(after))
+            low_f, high_f = points[index - 1][0], points[index][0]
+            unity = math.exp(math.log(low_f) + share * (math.log(high_f) - math.log(low_f)))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 180 + phase, unity
+    raise MeasureError("loop gain never falls through unity in the record")
+
+
+def worst_margin(margins):
+    """The smallest of several named phase margins, with its name."""
+    if not margins:
+        raise MeasureError("no phase margin given")
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
+def cycles_between(times, clock, start, stop):
+    """Rising clock edges after start, up to and including stop."""
+    if not start < stop:
+        raise MeasureError("stop is not after start")
+    level = 0.5 * (min(clock) + max(clock))
+    return sum(1 for edge in crossings(times, clock, level) if start < edge <= stop)
+
+
+def average(times, values, start, stop):
+    """Time average of a waveform over a window, by the trapezoid rule."""
+    if not start < stop:
+        raise MeasureError("averaging window is empty")
+    area = 0.0
+    grid = [start] + [when for when in times if start < when < stop] + [stop]
+    samples = [value_at(times, values, when) for when in grid]
+    for index in range(1, len(grid)):
+        area += 0.5 * (samples[index] + samples[index - 1]) * (grid[index] - grid[index - 1])
+    return area / (stop - start)
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def _amplify_phases(table):
+    """Rising and falling edges of phi2, paired and in order."""
+    times, phase = table["time"], table["phi2"]
+    level = 0.5 * max(phase)
+    rises = crossings(times, phase, level, rising=True)
+    falls = crossings(times, phase, level, rising=False)
+    pairs = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def _first_rise(times, values, after=0.0):
+    level = 0.5 * max(values)
+    edges = [edge for edge in crossings(times, values, level) if edge > after]
+    if not edges:
+        raise MeasureError("signal never rises")
+    return edges[0]
+
+
+def stage(directory):
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "power"]
+    columns += [f"trim{index}" for index in range(8)]
+    table = read_table(Path(directory) / "stage.dat", columns)
+    times = table["time"]
+
+    reset_release = _first_rise(times, table["rstn"])
+    done = _first_rise(times, table["done"], after=reset_release)
+
+    phases = _amplify_phases(table)
+    if len(phases) < 4:
+        raise MeasureError("fewer than four amplify phases in the record")
+    step, negative, zero_second, zero_first = phases[-1], phases[-2], phases[-3], phases[-4]
+    if zero_first[0] - 200e-9 < done:
+        raise MeasureError("calibration finished after the zero-input conversions began")
+
+    ends = [zero_first[1] - SAMPLE_BEFORE_EDGE, zero_second[1] - SAMPLE_BEFORE_EDGE]
+    offset = input_referred_offset(times, table["vdiff"], ends)
+
+    final_time = step[1] - SAMPLE_BEFORE_EDGE
+    settled = value_at(times, table["vdiff"], final_time)
+    settle = settling_time(times, table["vdiff"], step[0], final_time)
+
+    level = 0.5 * max(table["rstn"])
+    code = sum((1 << index) for index in range(8)
+               if value_at(times, table[f"trim{index}"], done + 20e-9) > level)
+
+    power = average(times, table["power"], zero_first[0], negative[0])
+
+    return {
+        "offset_uv": offset * 1e6,
+        "trim_code": code,
+        "cal_cycles": cycles_between(times, table["clk"], reset_release, done),
+        "settle_ns": settle * 1e9,
+        "settled_v": settled,
+        "power_mw": power * 1e3,
+    }
+
+
+def untrimmed(directory):
+    table = read_table(Path(directory) / "untrimmed.dat", ["time", "vdiff", "phi2"])
+    phases = _amplify_phases(table)
+    if len(phases) < 2:
+        raise MeasureError("fewer than two amplify phases in the record")
+    ends = [fall - SAMPLE_BEFORE_EDGE for _, fall in phases[-2:]]
+    offset = input_referred_offset(table["time"], table["vdiff"], ends)
+    return {"offset_mv": offset * 1e3}
+
+
+def ota_ac(directory):
+    table = read_table(Path(directory) / "ota_ac.dat", ["frequency", "gain_re", "gain_im"])
+    return {"gain_db": dc_gain_db(table["frequency"], table["gain_re"], table["gain_im"])}
+
+
+def loop(directory):
+    table = read_table(Path(directory) / "loop.dat", ["frequency", "loop_re", "loop_im"])
+    margin, unity = phase_margin(table["frequency"], table["loop_re"], table["loop_im"])
+    return {"pm_deg": margin, "ugf_mhz": unity / 1e6}
+
+
+def cmfb_loop(directory):
+    margins = {}
+    for load in ("amplify", "sample"):
+        table = read_table(Path(directory) / f"cmfb_{load}.dat", ["frequency", "loop_re", "loop_im"])
+        margins[load], _ = phase_margin(table["frequency"], table["loop_re"], table["loop_im"])
+    _, worst = worst_margin(margins)
+    return {"pm_amplify_deg": margins["amplify"], "pm_sample_deg": margins["sample"], "pm_deg": worst}
+
+
+BENCHES = {
+    "stage": stage,
+    "untrimmed": untrimmed,
+    "ota_ac": ota_ac,
+    "loop": loop,
+    "cmfb_loop": cmfb_loop,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m swecal.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](directory)
+    except MeasureError as error:
+        print(f"measure {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

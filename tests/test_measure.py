@@ -1,0 +1,213 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  Known-answer tests of the stage measurements
+# ---------------------------------------------------------------------------
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from swecal import measure
+from swecal.waveform import MeasureError, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Reader
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.dat", "unparsed value"),
+    ("missing_column.dat", "missing columns phi2"),
+    ("short_row.dat", "expected 3"),
+    ("absent.dat", "no such data file"),
+])
+def test_bad_tables_fail(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_table(CASES / case, ["time", "vdiff", "phi2"])
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def exponential_step(start, tau, final, stop, points=20000):
+    times = [stop * index / points for index in range(points + 1)]
+    values = [0.0 if when < start else final * (1 - math.exp(-(when - start) / tau)) for when in times]
+    return times, values
+
+
+def test_settling_of_single_pole_step():
+    times, values = exponential_step(start=100e-9, tau=10e-9, final=1.0, stop=1.2e-6)
+    settle = measure.settling_time(times, values, 100e-9, 1.1e-6)
+    assert settle == pytest.approx(10e-9 * math.log(1000), rel=0.01)
+
+
+def test_settling_of_negative_step_and_late_start():
+    times, values = exponential_step(start=300e-9, tau=5e-9, final=-0.8, stop=1.2e-6)
+    settle = measure.settling_time(times, values, 300e-9, 1.1e-6)
+    assert settle == pytest.approx(5e-9 * math.log(1000), rel=0.01)
+
+
+def test_settling_counts_late_glitch():
+    times, values = exponential_step(start=0.0, tau=5e-9, final=1.0, stop=1e-6)
+    glitch = min(range(len(times)), key=lambda index: abs(times[index] - 500e-9))
+    values[glitch] += 0.01
+    assert measure.settling_time(times, values, 0.0, 0.9e-6) == pytest.approx(500e-9, abs=1e-9)
+
+
+def test_settling_needs_nonzero_final():
+    times = [0.0, 1e-9, 2e-9]
+    with pytest.raises(MeasureError, match="final value is zero"):
+        measure.settling_time(times, [0.0, 0.0, 0.0], 0.0, 2e-9)
+
+
+# ---------------------------------------------------------------------------
+# Offset, gain, phase margin
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("output, expected", [(400e-6, 200e-6), (-300e-6, -150e-6)])
+def test_offset_is_output_over_gain(output, expected):
+    times = [0.0, 1e-6]
+    offset = measure.input_referred_offset(times, [output, output], [0.5e-6])
+    assert offset == pytest.approx(expected)
+
+
+def test_dc_gain_uses_lowest_frequency():
+    frequencies = [1e6, 1.0, 1e3]
+    real = [10.0, -1000.0, 900.0]
+    imaginary = [0.0, 0.0, 0.0]
+    assert measure.dc_gain_db(frequencies, real, imaginary) == pytest.approx(60.0)
+
+
+def two_pole_loop(dc_gain, first_pole, second_pole):
+    frequencies = [10 ** (index / 50) for index in range(0, 501)]
+    gains = [dc_gain / ((1 + 1j * f / first_pole) * (1 + 1j * f / second_pole)) for f in frequencies]
+    return frequencies, [g.real for g in gains], [g.imag for g in gains]
+
+
+def analytic_margin(dc_gain, first_pole, second_pole):
+    def magnitude(f):
+        return dc_gain / abs((1 + 1j * f / first_pole) * (1 + 1j * f / second_pole))
+    low, high = first_pole, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    unity = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(unity / first_pole) + math.atan(unity / second_pole)), unity
+
+
+@pytest.mark.parametrize("second_pole", [50e6, 200e6, 1e9])
+def test_phase_margin_of_two_pole_loop(second_pole):
+    frequencies, real, imaginary = two_pole_loop(1000.0, 50e3, second_pole)
+    margin, unity = measure.phase_margin(frequencies, real, imaginary)
+    expected_margin, expected_unity = analytic_margin(1000.0, 50e3, second_pole)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert unity == pytest.approx(expected_unity, rel=0.02)
+
+
+def test_phase_margin_refuses_inverted_loop():
+    frequencies, real, imaginary = two_pole_loop(1000.0, 50e3, 200e6)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.phase_margin(frequencies, [-value for value in real], [-value for value in imaginary])
+
+
+def test_phase_margin_needs_a_crossing():
+    frequencies, real, imaginary = two_pole_loop(1000.0, 50e3, 200e6)
+    with pytest.raises(MeasureError, match="never falls through unity"):
+        measure.phase_margin(frequencies[:100], real[:100], imaginary[:100])
+
+
+@pytest.mark.parametrize("margins", [{"amplify": 48.0, "sample": 71.0}, {"amplify": 71.0, "sample": 48.0}])
+def test_worst_margin_in_both_orders(margins):
+    name, value = measure.worst_margin(margins)
+    assert value == 48.0
+    assert margins[name] == 48.0
+
+
+# ---------------------------------------------------------------------------
+# Cycles and power
+# ---------------------------------------------------------------------------
+
+def clock(period, stop, step=1e-9):
+    times = [index * step for index in range(int(stop / step) + 1)]
+    return times, [1.2 if (when % period) < period / 2 else 0.0 for when in times]
+
+
+def test_cycles_between_counts_rising_edges():
+    times, values = clock(100e-9, 2e-6)
+    assert measure.cycles_between(times, values, 0.25e-6, 1.25e-6) == 10
+
+
+def test_average_of_square_wave():
+    times, values = clock(100e-9, 1e-6, step=0.1e-9)
+    assert measure.average(times, values, 0.0, 1e-6) == pytest.approx(0.6, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Whole-bench reduction
+# ---------------------------------------------------------------------------
+
+def synthetic_stage(directory, offset, code, gain_error=0.0):
+    step = 0.5e-9
+    stop = 4.0e-6
+    times = [index * step for index in range(int(stop / step) + 1)]
+    done_time = 1.05e-6
+    columns = {name: [] for name in ["time", "vdiff", "phi2", "clk", "rstn", "done", "power"]}
+    for index in range(8):
+        columns[f"trim{index}"] = []
+    amplify = [(1.2e-6, 1.3e-6), (1.4e-6, 1.5e-6), (1.6e-6, 1.7e-6), (1.8e-6, 1.9e-6), (2.0e-6, 3.0e-6)]
+    targets = [2 * offset, 2 * offset, 2 * offset, -1.0, 1.0 + gain_error]
+    for when in times:
+        phase = any(rise <= when < fall for rise, fall in amplify)
+        value = 0.0
+        for (rise, fall), target in zip(amplify, targets):
+            if rise <= when < fall:
+                value = target * (1 - math.exp(-(when - rise) / 8e-9))
+        columns["time"].append(when)
+        columns["vdiff"].append(value)
+        columns["phi2"].append(3.3 if phase else 0.0)
+        columns["clk"].append(1.2 if (when % 100e-9) < 50e-9 else 0.0)
+        columns["rstn"].append(1.2 if when >= 0.25e-6 else 0.0)
+        columns["done"].append(1.2 if when >= done_time else 0.0)
+        columns["power"].append(1.0e-3)
+        for index in range(8):
+            columns[f"trim{index}"].append(1.2 if (code >> index) & 1 else 0.0)
+    write_table(Path(directory) / "stage.dat", columns)
+
+
+@pytest.mark.parametrize("offset, code", [(120e-6, 131), (-80e-6, 96)])
+def test_stage_reduction(tmp_path, offset, code):
+    synthetic_stage(tmp_path, offset, code)
+    figures = measure.stage(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(offset * 1e6, rel=1e-3)
+    assert figures["trim_code"] == code
+    assert figures["cal_cycles"] == 8
+    assert figures["settled_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["settle_ns"] == pytest.approx(8 * math.log(1000), rel=0.02)
+    assert figures["power_mw"] == pytest.approx(1.0)
+
+
+def test_stage_reduction_fails_without_data(tmp_path):
+    with pytest.raises(MeasureError, match="no such data file"):
+        measure.stage(tmp_path)
+
+
+def test_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "untrimmed.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["untrimmed"]) == 1
+    assert "unparsed value" in capsys.readouterr().err
+
+
+def test_cli_refuses_unknown_bench():
+    assert measure.main(["nokit"]) == 2
