@@ -22,10 +22,10 @@ STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc
 # ---------------------------------------------------------------------------
 
 typ: cosim
-	$(SIGNOFF) sim $(CONFIG) stage --corner typ
+	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples 0
 
 corners: cosim
-	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNERS) -j $(JOBS)
+	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNERS) --samples 0 -j $(JOBS)
 
 mc: cosim
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)

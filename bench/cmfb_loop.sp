@@ -85,41 +85,29 @@ echo "cm_offset_amplify_mv = $&ocm_a"
 echo "cm_offset_sample_mv = $&ocm_s"
 
 * voltage injection, then current injection
-ac dec 40 1k 10g
+ac dec 40 1 10g
 alter @vbrk_a[acmag]=0
 alter @vbrk_s[acmag]=0
 alter @iinj_a[acmag]=1
 alter @iinj_s[acmag]=1
-ac dec 40 1k 10g
+ac dec 40 1 10g
 
 * T = 1/(v1 + v2 i1/v1) - 1, v1 and i1 from the voltage run, v2 from the
 * current run, all at the load-gate side of the break
 let t_a = 1/(ac1.v(gate_a) + v(gate_a)*(-ac1.i(vbrk_a))/ac1.v(gate_a)) - 1
 let t_s = 1/(ac1.v(gate_s) + v(gate_s)*(-ac1.i(vbrk_s))/ac1.v(gate_s)) - 1
-let mag_a   = abs(t_a)
-let mag_s   = abs(t_s)
-let phase_a = 180/pi*cph(t_a)
-let phase_s = 180/pi*cph(t_s)
+let loop_re = real(t_a)
+let loop_im = imag(t_a)
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_amplify.dat loop_re loop_im
+let loop_re = real(t_s)
+let loop_im = imag(t_s)
+wrdata cmfb_sample.dat loop_re loop_im
 
-meas ac ugf_a   when mag_a=1 fall=1 > /dev/null
-meas ac ugf_s   when mag_s=1 fall=1 > /dev/null
-meas ac ph_a    find phase_a at=$&ugf_a > /dev/null
-meas ac ph_s    find phase_s at=$&ugf_s > /dev/null
-let dc_a = 20*log10(mag_a[0])
-let dc_s = 20*log10(mag_s[0])
-let pm_a = 180 + ph_a
-let pm_s = 180 + ph_s
-compose margins values $&pm_a $&pm_s
-let pm = vecmin(margins)
-let ugf_a_mhz = ugf_a/1e6
-let ugf_s_mhz = ugf_s/1e6
-
+let dc_a = vdb(t_a)[0]
+let dc_s = vdb(t_s)[0]
 echo "cm_gain_amplify_db = $&dc_a"
 echo "cm_gain_sample_db = $&dc_s"
-echo "ugf_amplify_mhz = $&ugf_a_mhz"
-echo "ugf_sample_mhz = $&ugf_s_mhz"
-echo "pm_amplify_deg = $&pm_a"
-echo "pm_sample_deg = $&pm_s"
-echo "pm_deg = $&pm"
 .endc
 .end

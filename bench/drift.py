@@ -63,21 +63,21 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # Calibration at 27 C
+    # Calibration at 27 C, whose own zero-input offset is the reference
     calibration = work / "calibrate"
     simulate(calibration, "stage", deck(ROOT / "bench" / "stage.sp", header_at(header, CALIBRATION_TEMP), netlist))
-    code = measure.stage(calibration)["trim_code"]
+    calibrated = measure.stage(calibration)
+    code = calibrated["trim_code"]
 
-    # Code held, offset at both temperatures
-    offsets = {}
-    for temperature in (CALIBRATION_TEMP, HOT_TEMP):
-        folder = work / f"held_{temperature}"
-        simulate(folder, "untrimmed", forced_deck(code, header_at(header, temperature), netlist))
-        offsets[temperature] = measure.untrimmed(folder)["offset_mv"] * 1e3
+    # Code held, offset when hot
+    hot = work / f"held_{HOT_TEMP}"
+    simulate(hot, "untrimmed", forced_deck(code, header_at(header, HOT_TEMP), netlist))
+    hot_uv = measure.untrimmed(hot)["offset_mv"] * 1e3
 
     print(f"drift_code = {code}")
-    print(f"drift_base_uv = {offsets[CALIBRATION_TEMP]:.6g}")
-    print(f"drift_uv = {offsets[HOT_TEMP] - offsets[CALIBRATION_TEMP]:.6g}")
+    print(f"drift_base_uv = {calibrated['offset_uv']:.6g}")
+    print(f"drift_hot_uv = {hot_uv:.6g}")
+    print(f"drift_uv = {hot_uv - calibrated['offset_uv']:.6g}")
     return 0
 
 

@@ -6,15 +6,23 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/stage_stimulus.inc
 
+* The whole circuit runs at the default reltol. Offset and settled output
+* agree with a run at reltol=1e-4 within 1 nV and 10 uV, in a third less time.
+.option reltol=1e-3
+
 * ---------------------------------------------------------------------------
 * Supplies and reference
 * ---------------------------------------------------------------------------
 
-* Supplies ramp from zero, because the whole circuit has no DC solution that
-* ngspice finds, and rst_n is held low until AVDD is up
-vavdd  avdd_src 0 pwl(0 0 0.3u {vdd})
+* The supplies ramp from zero under uic, because ngspice finds no operating
+* point for the whole circuit. DVDD is up before AVDD ramps, so that every
+* shifter input is defined when its latch gets a supply. Ramping both
+* together left the 13 shifters and the latch to resolve from balance, and
+* the solver stopped there at three corners.
+* rst_n stays low until AVDD is at its final value.
+vavdd  avdd_src 0 pwl(0 0 0.1u 0 0.4u {vdd})
 ravdd  avdd_src avdd 0.5
-vdvdd  dvdd_src 0 pwl(0 0 0.3u {dvdd})
+vdvdd  dvdd_src 0 pwl(0 0 0.1u {dvdd})
 rdvdd  dvdd_src dvdd 0.5
 vvcm   vcm_src  0 1.65
 rvcm   vcm_src  vcm 10
@@ -61,7 +69,11 @@ xloadn outn 0 cap_cmim w=11.55u l=11.55u
 save v(outp) v(outn) v(phi2_src) v(clk) v(rstn) v(done) v(avdd_src) v(dvdd_src) v(vcm_src)
 +    i(vavdd) i(vdvdd) i(vvcm) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 +    v(round) v(cal) v(bias_ok)
-tran 0.5n 16.11u 0 2n uic
+* XSPICE devices make ngspice cut trtol from 7 to 1, which more than
+* doubles the run time; the logic takes its inputs on accepted steps only,
+* so the default is restored
+set xtrtol=7
+tran 0.5n 16.11u 0 20n uic
 let vdiff = v(outp) - v(outn)
 let phi2 = v(phi2_src)
 let clk = v(clk)

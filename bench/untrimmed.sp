@@ -6,15 +6,21 @@ swecal untrimmed: zero-input offset with the trim held at mid-scale
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/untrimmed_stimulus.inc
 
+* Offset agrees with a run at reltol=1e-4 within 1 nV, in 60% of the time
+.option reltol=1e-3
+
 * ---------------------------------------------------------------------------
 * Supplies and reference
 * ---------------------------------------------------------------------------
 
-* Supplies ramp from zero, because the whole circuit has no DC solution that
-* ngspice finds, and rst_n is held low until AVDD is up
-vavdd  avdd_src 0 pwl(0 0 0.3u {vdd})
+* The supplies ramp from zero under uic, because ngspice finds no operating
+* point for the whole circuit. DVDD is up before AVDD ramps, so that every
+* shifter input is defined when its latch gets a supply. Ramping both
+* together left the 13 shifters and the latch to resolve from balance, and
+* the solver stopped there at three corners.
+vavdd  avdd_src 0 pwl(0 0 0.1u 0 0.4u {vdd})
 ravdd  avdd_src avdd 0.5
-vdvdd  dvdd_src 0 pwl(0 0 0.3u {dvdd})
+vdvdd  dvdd_src 0 pwl(0 0 0.1u {dvdd})
 rdvdd  dvdd_src dvdd 0.5
 vvcm   vcm_src  0 1.65
 rvcm   vcm_src  vcm 10

@@ -18,11 +18,14 @@ xcorep2  pgate    pgate    avdd   avdd sg13_hv_pmos w=5u   l=2u   ng=1
 * Start-up
 * ---------------------------------------------------------------------------
 
-* The pull-up is three long devices in series so that it stays near 1 uA
-* and the detector wins at a fifth of the nominal current.
-xsu_wp1  su1      bias_pd  avdd   avdd sg13_hv_pmos w=0.3u l=10u
-xsu_wp2  su2      bias_pd  su1    avdd sg13_hv_pmos w=0.3u l=10u
-xsu_wp3  sense    bias_pd  su2    avdd sg13_hv_pmos w=0.3u l=10u
+* The pull-up is three long, always-on devices in series so that it stays
+* near 1 uA and the detector wins at a fifth of the nominal current. Their
+* gates sit on avss, not on bias_pd, so that no node of the stack floats in
+* power-down, where a floating node stalled the transient solver.
+xsu_wp1  su1      avss     avdd   avdd sg13_hv_pmos w=0.3u l=10u
+xsu_wp2  su2      avss     su1    avdd sg13_hv_pmos w=0.3u l=10u
+xsu_wp3  su3      avss     su2    avdd sg13_hv_pmos w=0.3u l=10u
+xsu_sw   sense    bias_pd  su3    avdd sg13_hv_pmos w=1u   l=0.5u        ; opens the pull-up in power-down
 xsu_det  sense    vbn_tail avss   avss sg13_hv_nmos w=2.5u l=2u
 xsu_kick pgate    sense    avss   avss sg13_hv_nmos w=1u   l=1u
 

@@ -28,8 +28,8 @@ pending list until then. Case P1 came from a second reading of the plan.
        budget taken at 1 sigma
      - high
      - Binary DAC kept, unit sigma of 0.7% or less, units wider than 0.3 um
-     - dac_weights prints every bit weight and dnl_lsb at every corner and over
-       mismatch samples
+     - dac_weights prints every bit weight and dnl_lsb at every corner. The
+       model's draw of each unit error is pending with the model
    * - R2
      - Unit current mirrored from the constant-gm bias makes the step 118 to
        124 uV at fast_hot

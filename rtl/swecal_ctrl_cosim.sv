@@ -10,11 +10,19 @@ module swecal_ctrl_cosim (
     output logic [13:0] outputs
 );
 
+    // The bridges give x between their thresholds, and Verilog counts both
+    // 0->x and x->1 as rising edges, so x is read as 0 to keep one clock edge
+    logic [3:0] levels;
+
+    always_comb begin
+        for (int index = 0; index < 4; index++) levels[index] = (inputs[index] === 1'b1);
+    end
+
     swecal_ctrl ctrl (
-        .clk       (inputs[0]),
-        .rst_n     (inputs[1]),
-        .decision  (inputs[2]),
-        .bias_ok   (inputs[3]),
+        .clk       (levels[0]),
+        .rst_n     (levels[1]),
+        .decision  (levels[2]),
+        .bias_ok   (levels[3]),
         .trim      (outputs[7:0]),
         .round     (outputs[8]),
         .cal       (outputs[9]),

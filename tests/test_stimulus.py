@@ -25,7 +25,7 @@ def test_committed_stimulus_is_current(bench):
 
 def test_stage_phases_keep_non_overlap():
     phases = load_generator()
-    phi2, phi1, phi1e, _ = phases.phase_edges(phases.SCHEDULES["stage"], None)
+    phi2, phi1, phi1e, *_ = phases.phase_edges(phases.SCHEDULES["stage"], None)
     falls_phi2 = [when for when, level in phi2 if level == 0]
     rises_phi1 = [when for when, level in phi1 if level == 1]
     for fall, rise in zip(falls_phi2, rises_phi1):

@@ -1,0 +1,105 @@
+==============================
+swecal design notes
+==============================
+
+Each design failure met while the stage was built is kept here with its cause
+and its fix. Figures name the bench and corner that gave them, and all are
+from schematic netlists unless stated.
+
+1. Blocks
+=========
+
+1.1 Tail headroom at slow_hot
+-----------------------------
+
+The first tail device left less than 0.1 V between its Vds and Vdsat at
+slow_hot, where the constant-gm bias raises every overdrive. The tail was
+widened to 80/2 um (2 uA/um at 160 uA), which brings its Vdsat to about
+0.32 V at slow_hot, inside the 0.38 to 0.45 V tail drain window. Run:
+ota_ac at every corner, with the Vds - Vdsat listing in its log.
+
+1.2 Beta-multiplier resistor scaled wrongly
+-------------------------------------------
+
+The first rppd resistor of the beta multiplier was scaled from the wrong
+current, so the branch current came out far from its target. It was resized
+to 25 kOhm (1/98 um) for 5 uA a branch. Run: bias_startup at typ.
+
+1.3 PMOS load length and untrimmed offset
+-----------------------------------------
+
+With short PMOS loads the kit's absolute length mismatch made the loads a
+large share of the untrimmed offset. The loads were lengthened to 1.5 um at
+the same W/L. Run: ota_ac with 40 mismatch samples at typ, OTA input
+offset sigma 1.06 mV.
+
+1.4 Ready flag before the current on a supply ramp
+--------------------------------------------------
+
+On a slow AVDD ramp bias_ok rose while the PMOS mirror still had no
+headroom, so the flag reported a bias that was not there. A supply check
+(hdet, lowv) was added that holds the flag low until a PMOS copy of the
+branch current has headroom above a diode. Run: bias_startup at typ.
+
+1.5 DC servo of the OTA benches
+-------------------------------
+
+The open-loop OTA benches need servos to hold the outputs. The first
+servos left one DC path open and then had too much gain, which disturbed
+the measured loop gain. The common-mode servo now stands in for the CMFB
+at every frequency, because an open output common mode leaves the AC
+matrix close to singular at the hot corners, and the offset servo acts at
+DC only. Runs: ota_ac and loop at every corner.
+
+1.6 Operating point with uic in the start-up bench
+--------------------------------------------------
+
+The start-up bench first failed its operating point when started with
+uic. It now starts from a solved operating point in power-down and
+releases bias_pd in the transient. Run: bias_startup at typ.
+
+1.7 Floating node in the start-up pull-up
+-----------------------------------------
+
+The start-up pull-up was three long PMOS in series with their gates on
+bias_pd. In power-down both inner nodes floated, and when bias_pd fell the
+solver drove one of them to -11 V and stopped with "timestep too small"
+at the first clock after reset. The stack now has its gates on avss, so
+its nodes are always tied, and a short PMOS switch on bias_pd opens it in
+power-down. The start-up time at typ fell from 42.7 ns to 9.4 ns
+(bias_startup, typ), because the stack is now charged when power-down
+ends.
+
+1.8 CMFB loop record too short
+------------------------------
+
+The common-mode loop has its dominant pole below 1 kHz, so a sweep from
+1 kHz started at -58 degrees and the phase margin reader refused it as a
+loop gain that is not positive at DC. The sweep now starts at 1 Hz. Run:
+cmfb_loop at typ, 81.8 degrees in the phi1 load.
+
+2. Logic in the whole circuit
+=============================
+
+2.1 Two rising edges for every clock edge
+-----------------------------------------
+
+In the first whole-circuit run the search took 5 to 7 clock cycles a bit
+instead of 10, and done rose 72 cycles after reset. The input bridges give
+x while a signal is between their thresholds, and Verilog counts both 0->x
+and x->1 as rising edges, so the counters often advanced twice a cycle.
+The d_cosim wrapper now reads x as 0, which leaves one edge a clock. The
+stand-alone Icarus bench never showed it, because its clock has no x.
+
+3. Simulation time
+==================
+
+3.1 Whole-circuit run time
+--------------------------
+
+The first whole-circuit run at typ took about 16 minutes on one thread.
+Two causes were found. ngspice sets trtol to 1 whenever an XSPICE device
+is present, which makes the truncation error control seven times tighter
+than in the block benches, and the many small internal nodes of the
+kit's MOS models held the step near 0.3 ns at every phase edge. The stage
+deck restores trtol to its default of 7 with the control variable xtrtol.

@@ -1,0 +1,143 @@
+# swecal
+
+swecal is a fully differential switched-capacitor stage with a gain of two for
+IHP SG13G2. It sits ahead of a 12-bit SAR converter, runs from a 3.0 to 3.6 V
+analog supply on sg13_hv MOS over -40 to 125 C, and trims its own offset at
+start-up to within 200 uV at its input. The amplifier is a single-stage
+telescopic cascode OTA whose load sets its dominant pole. At start-up the OTA
+is used open loop as an integrating preamplifier, and an 8-bit current DAC in
+its cascode nodes is set by a successive-approximation search in logic at
+1.2 V.
+
+## 1. Block diagram
+
+```
+   phi1 phi1e phi2 (AVDD)      cal, cal_reset
+          |                        |
+     +-----------+  switch drives  |
+     | phase_gen |-----------------+----------------------+
+     +-----------+                                        |
+                                                          v
+ inp/inn --->[ sc_network: Cs = Cf = 1 pF, switches ]--> ota_core --+--> outp/outn
+ vcm 1.65 V        ^ vcmi                 xp, xn ^   ^ vbp_load     |
+                   |                             |   +--- cmfb <-----+
+              +----------+  vbn_rep  +----------+ |
+              | bias_gen |---------->| trim_dac |-+       latch <--- strobe
+              +----------+           +----------+           | decision
+                bias_ok  ^ bias_pd      ^ b[7:0], round     |
+                   |     |              |                   |
+  level_down x2 <--+     +-- level_up x13 <-- sg13g2_buf_2 x13 <-- swecal_ctrl
+  (decision, bias_ok)                                        (SystemVerilog, DVDD)
+```
+
+## 2. Results
+
+The table below gives each row of the specification with its latest figure.
+Every figure is from schematic netlists with estimated wire loads, and names
+the bench and corner that made it. Rows that the specification states on the
+extracted core are held to the schematic until the core is drawn.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Offset after calibration | within 200 uV | 21.3 uV | stage, typ, schematic |
+| Trim code found | not 0 or 255 | 127 | stage, typ, schematic |
+| Calibration cycles after reset | at most 160 | 117 | stage, typ, schematic |
+| Settling of a 1 V step to 0.1% | at most 90 ns | 27.1 ns | stage, typ, schematic |
+| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, schematic |
+| Supply power | at most 2 mW | 1.005 mW | stage, typ, schematic |
+| Untrimmed offset, code 127, no mismatch | | 0.064 mV | untrimmed, typ, schematic |
+| OTA DC gain | at least 60 dB | 74.4 dB | ota_ac, typ, schematic |
+| Loop phase margin, 200 fF | at least 60 deg | 81.9 deg | loop, typ, schematic |
+| CM loop phase margin, worse load | at least 45 deg | 81.8 deg | cmfb_loop, typ, schematic |
+| Bias start-up | at most 2000 ns | 9.4 ns | bias_startup, typ, schematic |
+| Trim step at the OTA input | 59.5 to 80.5 uV (own) | 70.3 uV | dac_weights, typ, schematic |
+| Worst carry DNL | within 0.33 LSB (own) | -0.002 LSB | dac_weights, typ, schematic |
+| Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, typ, schematic |
+| level_up delay | at most 10 ns (own) | 1.64 ns | shifter_delay, typ, schematic |
+
+The figures at the other corners, over mismatch and for the drift row are in
+the sign-off report that CI prints (section 5). Rows marked (own) are the
+project's block rows, which are printed and gate nothing.
+
+## 3. Operation
+
+### 3.1 Start-up
+
+rst_n must be held low while DVDD ramps and until AVDD has reached at least
+3.0 V. The bias generator then starts on the release of bias_pd, and the
+logic waits until bias_ok has been high for 32 clock cycles before it starts
+the search. If bias_ok falls at any time, the search restarts. An AVDD ramp
+with rst_n already high lets the search finish while the OTA has no
+headroom, and the wrong code would be kept, because bias_ok only reports
+the bias.
+
+### 3.2 Calibration
+
+The search loads 1000 0000 and decides one bit in ten clock cycles: one
+cycle with the outputs shorted, eight cycles of open-loop integration, and
+one cycle in which the latch is strobed. done rises 113 cycles after the
+synchronised bias_ok goes high. The half-LSB rounding cell is on during the search and off
+afterwards. The first conversion after done must be discarded, because cal
+can fall in the middle of a phase.
+
+### 3.3 Ports
+
+The ports of the analog top level are listed in the following table.
+
+| Port | Direction | Supply | Function |
+|---|---|---|---|
+| inp, inn | in | AVDD | differential input, +/-0.5 V around vcm |
+| outp, outn | out | AVDD | differential output, +/-1 V around vcm |
+| vcm | in | AVDD | 1.65 V output common-mode reference |
+| phi1, phi1e, phi2 | in | AVDD | sample, early sample and amplify phases |
+| clk, rst_n | in | DVDD | 10 MHz logic clock and reset |
+| done | out | DVDD | calibration finished |
+| avdd, dvdd, avss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
+
+## 4. Files
+
+| Path | Content |
+|---|---|
+| circuit/ | one hand-written SPICE subcircuit a block, and the analog top level |
+| rtl/ | swecal_ctrl, its d_cosim wrapper and its Icarus bench |
+| bench/ | ngspice benches, the stimulus generator and the drift command |
+| swecal/ | offset, settling, gain and phase-margin measurements |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | measurement tests, their cases and the planted faults |
+| doc/ | design review table and design notes |
+
+## 5. Verification and sign-off
+
+The project needs the `signoff` command, which is installed on the design
+machine and is the project's sign-off. It runs every bench at the five
+corners of the specification and over fixed-seed mismatch, and judges each
+row. Only a last line of SIGNOFF PASS is signed off. While rows are still
+open, the run ends SIGNOFF OPEN, and signoff/pending lists each open row
+with its figure and reason.
+
+The logic bench is a self-checking Icarus bench of the RTL against a
+behavioural residual model. It sweeps offsets over the whole trim range in
+both signs and at +/-0.3 LSB around codes, and drops bias_ok in the middle
+of a search.
+
+## 6. Running
+
+The kit must be under $PDK_ROOT, with ngspice, Icarus Verilog and `signoff`
+on the path. On a fresh machine the following two commands set up and run
+the whole circuit at typical and then the tests.
+
+```
+python3 -m pip install pytest
+make typ test
+```
+
+`make typ` builds the logic for d_cosim and prints the residual offset, the
+trim code and the settled output. `make corners` and `make mc SEED=7`
+repeat the stage bench at the other corners and over mismatch, and
+`make signoff` runs the whole sign-off. CI runs `.ci/run`.
+
+## 7. Run times
+
+The stage bench takes 4.1 minutes on one thread at typical (stage, typ,
+schematic, measured on the design machine), against a target of 3 minutes,
+which is still open. Logic power is not simulated.
