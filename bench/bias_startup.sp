@@ -5,6 +5,11 @@ Bias start-up after power-down release and after a supply ramp
 
 .option method=gear reltol=1e-4
 
+* Nodes that every device leaves open in power-down get 1e14 ohm to ground,
+* because at -40 C the kit's leakage is too small to define them and the
+* operating point of the powered-down copies failed at slow_cold
+.option rshunt=1e14
+
 * ---------------------------------------------------------------------------
 * Bias generator with its loads
 * ---------------------------------------------------------------------------

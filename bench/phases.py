@@ -22,6 +22,7 @@ SCHEDULES = {
         "periods": 5,
         "stretch": 1.0e-6,
         "inputs": [(14.65e-6, -0.5), (14.85e-6, 0.5)],
+        "startup_grid": (0.5e-6, 2.0e-6, 2e-9),
         "settle_grid": (100e-9, 0.5e-9),
     },
     "untrimmed": {
@@ -89,11 +90,17 @@ def stimulus(bench):
     pairs = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in ramp_points(steps, 1)) if steps else "0 0"
     text.append(f"vdiff_in vin_diff 0 pwl({pairs})\n")
 
-    # Breakpoints only, so that the steps stay short while the last step settles
+    # Breakpoints only, so that the steps stay short while the bias and the
+    # common mode start and while the last step settles
+    grid = []
+    if "startup_grid" in schedule:
+        start, stop, spacing = schedule["startup_grid"]
+        grid += [start + index * spacing for index in range(int(round((stop - start) / spacing)) + 1)]
     if "settle_grid" in schedule:
         length, spacing = schedule["settle_grid"]
-        count = int(round(length / spacing))
-        points = " ".join(f"{(last_begin + index * spacing) * 1e9:.4f}n {index % 2}m" for index in range(count + 1))
+        grid += [last_begin + index * spacing for index in range(int(round(length / spacing)) + 1)]
+    if grid:
+        points = " ".join(f"{when * 1e9:.4f}n {index % 2}m" for index, when in enumerate(grid))
         text.append(f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1meg\n")
     return "".join(text)
 

@@ -6,9 +6,10 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/stage_stimulus.inc
 
-* The whole circuit runs at the default reltol. Offset and settled output
-* agree with a run at reltol=1e-4 within 1 nV and 10 uV, in a third less time.
-.option reltol=1e-3
+* The charge tolerance is raised tenfold, because the many small internal
+* nodes of the kit's MOS models held the step near 0.3 ns at every phase
+* edge. reltol stays at 1e-4, since 1e-3 stopped the solver at fast_cold.
+.option reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
 * Supplies and reference
@@ -70,9 +71,13 @@ save v(outp) v(outn) v(phi2_src) v(clk) v(rstn) v(done) v(avdd_src) v(dvdd_src) 
 +    i(vavdd) i(vdvdd) i(vvcm) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7)
 +    v(round) v(cal) v(bias_ok)
 * XSPICE devices make ngspice cut trtol from 7 to 1, which more than
-* doubles the run time; the logic takes its inputs on accepted steps only,
-* so the default is restored
+* doubles the run time. d_cosim hands inputs to the logic on accepted steps
+* only, so the default is restored.
 set xtrtol=7
+
+* The step limit is 20 ns. The grid source of the stimulus holds it to 2 ns
+* while the bias and the common mode start, where longer steps stopped the
+* solver in a mismatch sample, and to 0.5 ns while the last step settles.
 tran 0.5n 16.11u 0 20n uic
 let vdiff = v(outp) - v(outn)
 let phi2 = v(phi2_src)

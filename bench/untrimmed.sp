@@ -6,8 +6,9 @@ swecal untrimmed: zero-input offset with the trim held at mid-scale
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/untrimmed_stimulus.inc
 
-* Offset agrees with a run at reltol=1e-4 within 1 nV, in 60% of the time
-.option reltol=1e-3
+* The charge tolerance is raised tenfold, because the many small internal
+* nodes of the kit's MOS models hold the step short at every phase edge
+.option reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
 * Supplies and reference

@@ -78,6 +78,18 @@ The common-mode loop has its dominant pole below 1 kHz, so a sweep from
 loop gain that is not positive at DC. The sweep now starts at 1 Hz. Run:
 cmfb_loop at typ, 81.8 degrees in the phi1 load.
 
+1.9 Operating point of the powered-down bias at slow_cold
+---------------------------------------------------------
+
+The start-up bench failed its operating point at slow_cold, where copies
+of bias_gen sit in power-down at full supply. Several nodes of the flag and
+reference branches are left open by every device in power-down, and at
+-40 C the kit's leakage is too small to define them. The bench adds 1e14
+ohm from every node to ground, which draws 30 fA at 3 V and makes the
+operating point converge at every corner. A power-down pull on each of
+those nodes would be the circuit fix, and is not made yet. Run:
+bias_startup at every corner, 6.5 to 15.0 ns.
+
 2. Logic in the whole circuit
 =============================
 
@@ -97,9 +109,47 @@ stand-alone Icarus bench never showed it, because its clock has no x.
 3.1 Whole-circuit run time
 --------------------------
 
-The first whole-circuit run at typ took about 16 minutes on one thread.
-Two causes were found. ngspice sets trtol to 1 whenever an XSPICE device
-is present, which makes the truncation error control seven times tighter
-than in the block benches, and the many small internal nodes of the
-kit's MOS models held the step near 0.3 ns at every phase edge. The stage
-deck restores trtol to its default of 7 with the control variable xtrtol.
+The first whole-circuit setup (reltol=1e-4, 2 ns step limit) simulated
+2 us of the stage in 93 s at typ, about 16 minutes for the whole record,
+against a target of 3 minutes. Three attempts were made, each a full stage
+run on one thread (schematic).
+
+1. ngspice cuts trtol from 7 to 1 whenever an XSPICE device is present,
+   which makes the truncation error control seven times tighter than in
+   the block benches. The deck restores 7 with the control variable
+   xtrtol, because d_cosim hands inputs to the logic only on accepted
+   steps. With the charge tolerance raised from 1e-14 to 1e-13 C as well,
+   because the many small internal nodes of the kit's MOS models held the
+   step near 0.3 ns at every phase edge, the run took 5.3 minutes at typ.
+2. reltol=1e-3 with a 20 ns step limit took 4.1 minutes at typ, and gave
+   the same offset within 11 nV and the same settled output within 10 uV.
+   It stopped the solver with "timestep too small" at fast_cold in the
+   middle of the search, so it was not kept.
+3. reltol=1e-4 and chgtol=1e-13 with the 20 ns step limit took 5.0 minutes
+   at fast_cold and ran to the end.
+
+The row stays open on the pending list. The remaining lever is the device
+count, since each iteration evaluates about 540 kit MOS models, of which
+the 13 level shifters, their buffers and phase_gen are about 60%.
+
+3.2 Solver stops at supply ramp
+-------------------------------
+
+With both supplies ramped together from zero, the 13 level shifters and
+the latch resolved from balance as AVDD passed their thresholds, and the
+solver stopped with "timestep too small" at slow_cold, slow_hot and
+fast_cold. The benches now raise DVDD first and ramp AVDD from 0.1 us to
+0.4 us, so that every shifter input is defined when its latch gets a
+supply. rst_n is still released only after AVDD is at its final value.
+
+3.3 Solver stop in a mismatch sample
+------------------------------------
+
+With a 20 ns step limit throughout, mismatch sample 3 at typ stopped with
+"timestep too small" at 0.74 us, while vbp_ref and the top plates of the
+CMFB refresh capacitors fell from above AVDD as the bias started. The
+same sample ran through with a 2 ns limit. The stimulus now carries a
+breakpoint grid of 2 ns from 0.5 us to 2.0 us, so the short steps are
+kept only while the bias and the common mode start. With it, all ten
+samples at typ ran to the end (stage, typ, ten mismatch samples,
+schematic, offset -39 to +49 uV, codes 107 to 148).

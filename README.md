@@ -39,17 +39,19 @@ extracted core are held to the schematic until the core is drawn.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset after calibration | within 200 uV | 21.3 uV | stage, typ, schematic |
-| Trim code found | not 0 or 255 | 127 | stage, typ, schematic |
-| Calibration cycles after reset | at most 160 | 117 | stage, typ, schematic |
-| Settling of a 1 V step to 0.1% | at most 90 ns | 27.1 ns | stage, typ, schematic |
+| Offset after calibration | within 200 uV | 20.7 to 22.0 uV | stage, five corners, schematic |
+| Trim code found | not 0 or 255 | 127 | stage, five corners, schematic |
+| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, schematic |
+| Settling of a 1 V step to 0.1% | at most 90 ns | 22.3 to 33.1 ns | stage, five corners, schematic |
 | Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, schematic |
+| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, schematic |
 | Supply power | at most 2 mW | 1.005 mW | stage, typ, schematic |
 | Untrimmed offset, code 127, no mismatch | | 0.064 mV | untrimmed, typ, schematic |
 | OTA DC gain | at least 60 dB | 74.4 dB | ota_ac, typ, schematic |
 | Loop phase margin, 200 fF | at least 60 deg | 81.9 deg | loop, typ, schematic |
 | CM loop phase margin, worse load | at least 45 deg | 81.8 deg | cmfb_loop, typ, schematic |
 | Bias start-up | at most 2000 ns | 9.4 ns | bias_startup, typ, schematic |
+| Drift, 27 C calibration to 125 C, no mismatch | within 200 uV (stretch) | 0.67 uV | drift, typ, schematic |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 70.3 uV | dac_weights, typ, schematic |
 | Worst carry DNL | within 0.33 LSB (own) | -0.002 LSB | dac_weights, typ, schematic |
 | Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, typ, schematic |
@@ -138,6 +140,6 @@ repeat the stage bench at the other corners and over mismatch, and
 
 ## 7. Run times
 
-The stage bench takes 4.1 minutes on one thread at typical (stage, typ,
-schematic, measured on the design machine), against a target of 3 minutes,
-which is still open. Logic power is not simulated.
+The stage bench took 4.9 minutes on one thread at typical (stage, typ,
+schematic, five corners run side by side on the design machine), against a
+target of 3 minutes, which is still open. Logic power is not simulated.
