@@ -140,6 +140,6 @@ repeat the stage bench at the other corners and over mismatch, and
 
 ## 7. Run times
 
-The stage bench took 4.9 minutes on one thread at typical (stage, typ,
-schematic, five corners run side by side on the design machine), against a
-target of 3 minutes, which is still open. Logic power is not simulated.
+`make typ` took 5.2 minutes on one thread on the design machine (stage,
+typ, schematic), against a target of 3 minutes, which is still open. Logic
+power is not simulated.
