@@ -196,7 +196,11 @@ end
 if okend < 0.9*vdd
   echo "error: bias_ok did not return after the supply dip"
 end
+if tok_b = 0
+  let vdd_okb = 99
+end
 echo "startup_ns = $&su"
+echo "ok_avdd_v = $&vdd_okb"
 
 * vcmi settling after the last phi1 rising edge, to 1 mV of its value at the end of phi1
 let tr1 = 13.9025e-6

@@ -93,8 +93,9 @@ let trim4 = v(trim4)
 let trim5 = v(trim5)
 let trim6 = v(trim6)
 let trim7 = v(trim7)
+let ready = v(bias_ok)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vdiff phi2 clk rstn done power trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
+wrdata stage.dat vdiff phi2 clk rstn done power ready trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 .endc
 .end

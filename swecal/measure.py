@@ -184,6 +184,37 @@ def stage(directory):
     }
 
 
+def search_trace(directory):
+    """Lines of the stage log that show the wait on bias_ok and each code of the search."""
+    columns = ["time", "rstn", "ready", "done", "clk"] + [f"trim{index}" for index in range(8)]
+    table = read_table(Path(directory) / "stage.dat", columns)
+    times = table["time"]
+    level = 0.5 * max(table["rstn"])
+
+    reset_release = _first_rise(times, table["rstn"])
+    ready = _first_rise(times, table["ready"], after=reset_release)
+    done = _first_rise(times, table["done"], after=reset_release)
+
+    changes = []
+    previous = None
+    for row, when in enumerate(times):
+        if when < reset_release:
+            continue
+        code = sum((1 << index) for index in range(8) if table[f"trim{index}"][row] > level)
+        if code != previous:
+            changes.append((when, code))
+            previous = code
+
+    wait = cycles_between(times, table["clk"], ready, changes[1][0]) if len(changes) > 1 else 0
+    lines = [
+        f"search: bias_ok rose {(ready - reset_release) * 1e6:.3f} us after reset release, "
+        f"and the search began {wait} clock cycles later",
+        "search: codes " + ", ".join(f"{code} at {when * 1e6:.3f} us" for when, code in changes),
+        f"search: done at {done * 1e6:.3f} us",
+    ]
+    return lines
+
+
 def untrimmed(directory):
     table = read_table(Path(directory) / "untrimmed.dat", ["time", "vdiff", "phi2"])
     phases = _amplify_phases(table)
@@ -235,6 +266,13 @@ def main(arguments):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if arguments[0] == "stage":
+        try:
+            for line in search_trace(directory):
+                print(line)
+        except MeasureError as error:
+            print(f"measure stage: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

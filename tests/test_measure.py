@@ -197,6 +197,31 @@ def test_stage_reduction(tmp_path, offset, code):
     assert figures["power_mw"] == pytest.approx(1.0)
 
 
+def test_search_trace_lists_the_codes_in_order(tmp_path):
+    step = 1e-9
+    times = [index * step for index in range(1501)]
+    schedule = [(0.0, 127), (0.65e-6, 128), (0.75e-6, 64), (0.85e-6, 96)]
+    columns = {name: [] for name in ["time", "rstn", "ready", "done", "clk"]}
+    for index in range(8):
+        columns[f"trim{index}"] = []
+    for when in times:
+        code = [value for start, value in schedule if when >= start][-1]
+        columns["time"].append(when)
+        columns["rstn"].append(1.2 if when >= 0.25e-6 else 0.0)
+        columns["ready"].append(1.2 if when >= 0.4e-6 else 0.0)
+        columns["done"].append(1.2 if when >= 1.2e-6 else 0.0)
+        columns["clk"].append(1.2 if (when % 100e-9) >= 50e-9 else 0.0)
+        for index in range(8):
+            columns[f"trim{index}"].append(1.2 if (code >> index) & 1 else 0.0)
+    write_table(tmp_path / "stage.dat", columns)
+
+    lines = measure.search_trace(tmp_path)
+    assert "bias_ok rose 0.150 us after reset release" in lines[0]
+    assert "began 3 clock cycles later" in lines[0]
+    assert lines[1] == "search: codes 127 at 0.250 us, 128 at 0.650 us, 64 at 0.750 us, 96 at 0.850 us"
+    assert all("=" not in line for line in lines)
+
+
 def test_stage_reduction_fails_without_data(tmp_path):
     with pytest.raises(MeasureError, match="no such data file"):
         measure.stage(tmp_path)
