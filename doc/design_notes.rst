@@ -153,3 +153,28 @@ breakpoint grid of 2 ns from 0.5 us to 2.0 us, so the short steps are
 kept only while the bias and the common mode start. With it, all ten
 samples at typ ran to the end (stage, typ, ten mismatch samples,
 schematic, offset -39 to +49 uV, codes 107 to 148).
+
+4. Mismatch
+===========
+
+4.1 Offset drift over mismatch
+------------------------------
+
+The stretch row on the offset change from a 27 C calibration to 125 C,
+with the code held, is missed over mismatch: 10 samples at typ gave
+-245 to +194 uV, three of them outside 200 uV (drift, typ, ten mismatch
+samples, schematic, CI run). Without mismatch the change is 0.7 uV.
+
+To tell the trim from the OTA, sample 5 (-245 uV) was run again with
+the untrimmed bench by hand. With its code 107 held at 27 C it gave
+12 uV, against 19 uV from the stage bench, so both benches see the same
+mismatch draw. At code 127 with rounding on it gave -1.553 mV at 27 C
+and -1.786 mV at 125 C, a change of -234 uV. The drift is therefore the
+mismatched OTA's own, and the trim current adds only about -11 uV. Its
+size does not follow the size of the offset (sample 6 moved by 194 uV
+with a trim of only 4.5 LSB), so it comes from mismatch terms whose
+input-referred value changes with temperature, such as the current
+factor of the pair and the load currents, whose weight grows with the
+overdrive as the mobility falls. No fix has been tried yet. The likely
+fix is to shrink those terms, with larger PMOS loads and a lower load
+to pair transconductance ratio; the row stays on the pending list.

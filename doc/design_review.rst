@@ -98,8 +98,8 @@ pending list until then. Case P1 came from a second reading of the plan.
      - high
      - rst_n must stay low until AVDD is at least 3.0 V, as well as while DVDD
        ramps
-     - bias_startup prints the AVDD at which bias_ok rises on a ramp (2.08 to
-       2.17 V at typ, slow_hot and fast_cold, schematic) in the project row
+     - bias_startup prints the AVDD at which bias_ok rises on a ramp (2.00 to
+       2.29 V over the five corners, schematic, CI run) in the project row
        bias_ok_supply, which confirms the case. The rule is stated in the
        datasheet, and the power-up run, which releases rst_n that way, is
        pending

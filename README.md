@@ -46,16 +46,21 @@ extracted core are held to the schematic until the core is drawn.
 | Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, schematic |
 | Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, schematic |
 | Supply power | at most 2 mW | 1.005 mW | stage, typ, schematic |
+| Offset after calibration, mismatch | within 200 uV | -39.2 to +49.1 uV | stage, typ, 10 mismatch samples, schematic |
+| Trim code found, mismatch | not 0 or 255 | 107 to 148 | stage, typ, 10 mismatch samples, schematic |
+| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 0.966 mV | untrimmed, typ, 20 mismatch samples, schematic |
 | Untrimmed offset, code 127, no mismatch | | 0.064 mV | untrimmed, typ, schematic |
 | OTA DC gain | at least 60 dB | 74.4 dB | ota_ac, typ, schematic |
 | Loop phase margin, 200 fF | at least 60 deg | 81.9 deg | loop, typ, schematic |
 | CM loop phase margin, worse load | at least 45 deg | 81.8 deg | cmfb_loop, typ, schematic |
 | Bias start-up | at most 2000 ns | 9.4 ns | bias_startup, typ, schematic |
 | Drift, 27 C calibration to 125 C, no mismatch | within 200 uV (stretch) | 0.67 uV | drift, typ, schematic |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -245 to +194 uV, missed | drift, typ, 10 mismatch samples, schematic |
+| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 70.3 uV | dac_weights, typ, schematic |
 | Worst carry DNL | within 0.33 LSB (own) | -0.002 LSB | dac_weights, typ, schematic |
 | Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, typ, schematic |
-| level_up delay | at most 10 ns (own) | 1.64 ns | shifter_delay, typ, schematic |
+| level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic |
 
 The figures at the other corners, over mismatch and for the drift row are in
 the sign-off report that CI prints (section 5). Rows marked (own) are the
@@ -141,5 +146,10 @@ repeat the stage bench at the other corners and over mismatch, and
 ## 7. Run times
 
 `make typ` took 5.2 minutes on one thread on the design machine (stage,
-typ, schematic), against a target of 3 minutes, which is still open. Logic
-power is not simulated.
+typ, schematic), against a target of 3 minutes, which is still open. CI
+(`.ci/run` on a clean clone with an empty HOME) took 23.3 minutes on the
+8 cores of the design machine, against a target of 30 minutes.
+
+The supply power row is the power drawn from AVDD, DVDD and vcm in the
+stage transient. The DVDD part is that of the kit buffers and the level
+shifters; the logic itself runs in d_cosim, so its power is not simulated.
