@@ -13,6 +13,7 @@ from swecal.waveform import MeasureError, crossings, read_table, value_at
 STAGE_GAIN = 2.0
 SETTLE_BAND = 1e-3
 SAMPLE_BEFORE_EDGE = 2e-9
+TRIM_COLUMNS = [f"trim{index}" for index in range(8)]
 
 
 # ---------------------------------------------------------------------------
@@ -145,9 +146,13 @@ def _first_rise(times, values, after=0.0):
     return edges[0]
 
 
+def _trim_code(bits, level):
+    """Trim code from the voltages of trim0 to trim7, a bit being one above level."""
+    return sum(1 << index for index, value in enumerate(bits) if value > level)
+
+
 def stage(directory):
-    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "power"]
-    columns += [f"trim{index}" for index in range(8)]
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "power"] + TRIM_COLUMNS
     table = read_table(Path(directory) / "stage.dat", columns)
     times = table["time"]
 
@@ -169,8 +174,7 @@ def stage(directory):
     settle = settling_time(times, table["vdiff"], step[0], final_time)
 
     level = 0.5 * max(table["rstn"])
-    code = sum((1 << index) for index in range(8)
-               if value_at(times, table[f"trim{index}"], done + 20e-9) > level)
+    code = _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level)
 
     power = average(times, table["power"], zero_first[0], negative[0])
 
@@ -186,7 +190,7 @@ def stage(directory):
 
 def search_trace(directory):
     """Lines of the stage log that show the wait on bias_ok and each code of the search."""
-    columns = ["time", "rstn", "ready", "done", "clk"] + [f"trim{index}" for index in range(8)]
+    columns = ["time", "rstn", "ready", "done", "clk"] + TRIM_COLUMNS
     table = read_table(Path(directory) / "stage.dat", columns)
     times = table["time"]
     level = 0.5 * max(table["rstn"])
@@ -200,7 +204,7 @@ def search_trace(directory):
     for row, when in enumerate(times):
         if when < reset_release:
             continue
-        code = sum((1 << index) for index in range(8) if table[f"trim{index}"][row] > level)
+        code = _trim_code([table[name][row] for name in TRIM_COLUMNS], level)
         if code != previous:
             changes.append((when, code))
             previous = code
