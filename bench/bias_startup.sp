@@ -196,6 +196,8 @@ end
 if okend < 0.9*vdd
   echo "error: bias_ok did not return after the supply dip"
 end
+* bias_ok never rose on the ramp: a level far above any supply, so that
+* the row fails
 if tok_b = 0
   let vdd_okb = 99
 end
