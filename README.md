@@ -62,9 +62,17 @@ extracted core are held to the schematic until the core is drawn.
 | Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, typ, schematic |
 | level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic |
 
-The figures at the other corners, over mismatch and for the drift row are in
-the sign-off report that CI prints (section 5). Rows marked (own) are the
+The figure of every row at each corner and mismatch sample is in the
+sign-off report that CI prints (section 5). Rows marked (own) are the
 project's block rows, which are printed and gate nothing.
+
+Not run yet, and so without a figure: the rows on the real-number model
+(calibrated offset over 1000 draws, agreement with the transistors), the
+rows on the OpenROAD flow of the logic (violations, setup and hold slack),
+every run on a drawn and extracted core, the block runs at the crossings
+of the ranges, and the whole-circuit power-up run. Each stands on
+signoff/pending, as do the two figures that are missed: the stage bench
+run time (section 7) and the drift over mismatch.
 
 ## 3. Operation
 
