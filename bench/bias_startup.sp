@@ -5,11 +5,6 @@ Bias start-up after power-down release and after a supply ramp
 
 .option method=gear reltol=1e-4
 
-* Nodes that every device leaves open in power-down get 1e14 ohm to ground,
-* because at -40 C the kit's leakage is too small to define them and the
-* operating point of the powered-down copies failed at slow_cold
-.option rshunt=1e14
-
 * ---------------------------------------------------------------------------
 * Bias generator with its loads
 * ---------------------------------------------------------------------------
@@ -36,6 +31,10 @@ rkick   kick0  kick   1k
 xs1     ctop   phi1   vcmi   0     sg13_hv_nmos w=4u l=0.45u
 xs2     ctop   phi2   kick   0     sg13_hv_nmos w=4u l=0.45u
 xctop   ctop   0      cap_cmim w=36.5u l=36.5u
+
+* Both switches are open at the operating point, where the phase sources
+* are still low, so the top plate gets a DC path of its own.
+rctop   ctop   vcmi   1g
 .ends startup_copy
 
 * ---------------------------------------------------------------------------
@@ -81,6 +80,11 @@ let t = time
 let n = length(t)
 let vdd = v(avdda)[n-1]
 
+* Power-down current at the operating point. Later in the run the shared vcm
+* drifts as the other copies start, and the output capacitance to the n-well
+* passes that drift into the supply of copy A at the nA level.
+let ipd = -i(vavdda)[0]
+
 * final tail currents, mean of the last microsecond
 let k = n - 1
 let sa = 0
@@ -103,7 +107,7 @@ let tok_b = 0
 let tramp = 0
 let vdd_tb = 0
 let vdd_okb = 0
-let ipd = 0
+let tpd = 0
 let okpd = 0
 let okdip = 0
 let k = 0
@@ -120,9 +124,9 @@ while k < n
       end
     end
   end
-  if ipd = 0
+  if tpd = 0
     if t[k] > 0.9e-6
-      let ipd = -i(vavdda)[k]
+      let tpd = t[k]
       let okpd = v(oka)[k]
     end
   end

@@ -28,9 +28,21 @@ def header_at(header, temperature):
     return text
 
 
+def expand(text):
+    """Deck text with $ROOT filled in, and project includes that use $ROOT written out."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line)
+        if match and "$ROOT" in (ROOT / match.group(1)).read_text():
+            lines += expand((ROOT / match.group(1)).read_text()).splitlines()
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
 def deck(source, header, netlist):
     """A bench deck made runnable by hand, as signoff assembles one."""
-    lines = source.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = expand(source.read_text()).splitlines()
     return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
 
 

@@ -3,6 +3,9 @@ Gain-of-two loop gain in the amplify phase
 * loop.sp  Differential loop gain and phase margin, flip-around stage
 * ---------------------------------------------------------------------------
 
+.include $ROOT/circuit/bias_gen.spice
+.include $ROOT/circuit/cmfb.spice
+
 .option method=gear reltol=1e-4
 
 * supplies and references
@@ -32,30 +35,41 @@ xcsn    sumn   vcm    cap_cmim w=25.8u l=25.8u
 ldcp    sump   vcmi   1e6
 ldcn    sumn   vcmi   1e6
 
-* loads, next stage 200 fF and CMFB with wiring 0.1 pF
+* CMFB in the amplify phase, phi2 and phi1b high
+xcmfb   outp   outn   vcm    vbp_ref vbp_load avss avdd avdd avss avdd avss cmfb
+
+* next stage 200 fF and wiring
 xlp     outp   avss   cap_cmim w=11.5u l=11.5u
 xln     outn   avss   cap_cmim w=11.5u l=11.5u
-xwp     outp   avss   cap_cmim w=8.1u  l=8.1u
-xwn     outn   avss   cap_cmim w=8.1u  l=8.1u
+cwp     outp   0      50f
+cwn     outn   0      50f
 
-* Loop break. The inductors close the loop at DC only and the capacitors
-* inject the test signal. Both are sized for a sweep from 1 kHz.
-lbp     sump   brp    1e6
-lbn     sumn   brn    1e6
-cbp     brp    tstp   1e-3
-cbn     brn    tstn   1e-3
-vtp     tstp   0      dc 0 ac 0.5
-vtn     tstn   0      dc 0 ac -0.5
+* Loop break at the DUT gates. The gates follow the summing nodes at DC
+* only, through a filter far below the sweep, and take the test signal in AC.
+* A break of large inductors and capacitors left the AC matrix so badly
+* scaled that the loop gain depended on the solver and the corner.
+esum    sumerr 0      sump   sumn  1
+rsum    sumerr sumfilt 1e9
+csum    sumfilt 0      1
+ecm     sumcm  0      value={(v(sump) + v(sumn))/2}
+rcm     sumcm  sumcmf 1e9
+ccm     sumcmf 0      1
+vtst    tst    0      dc 0 ac 1
+eip     inp    0      value={v(sumcmf) + 0.5*(v(sumfilt) + v(tst) + v(dfilt))}
+ein     inn    0      value={v(sumcmf) - 0.5*(v(sumfilt) + v(tst) + v(dfilt))}
 
-* Bench-only servos. The common-mode one stands in for the CMFB at every
-* frequency, because an open output common mode leaves the AC matrix close
-* to singular at the hot corners. The offset one acts at DC only.
-ecm     vbp_load 0    value={v(vbp_ref) + 20*((v(outp)+v(outn))/2 - 1.65)}
+* Bench-only DC servos. vbp_load only sees capacitors in phi2, so it is set
+* to the SC steady state through 1 Gohm. The error is filtered before the
+* buffer so that the servo has no gain in the sweep. The offset servo nulls
+* the differential output at DC.
+ecmerr  cmerr  0      value={v(vbp_ref) + (v(outp) + v(outn))/2 - v(vcm)}
+rcmerr  cmerr  cmfilt 1e9
+ccmerr  cmfilt 0      1
+eservo  servo  0      cmfilt 0 1
+rservo  servo  vbp_load 1g
 eofs    dferr  0      value={-1*(v(outp)-v(outn))}
 rofs    dferr  dfilt  1e9
 cofs    dfilt  0      1e-3
-eip     inp    0      value={v(brp) + 0.5*v(dfilt)}
-ein     inn    0      value={v(brn) - 0.5*v(dfilt)}
 
 .control
 op
@@ -73,9 +87,9 @@ echo "node vbp_load  $&tmp V"
 let tmp = v(xp)
 echo "node xp        $&tmp V"
 
-save v(sump) v(sumn) v(brp) v(brn)
+save v(sump) v(sumn) v(tst)
 ac dec 40 1k 10g
-let tloop = -(v(sump) - v(sumn)) / (v(brp) - v(brn))
+let tloop = -(v(sump) - v(sumn)) / v(tst)
 let loop_re = real(tloop)
 let loop_im = imag(tloop)
 set wr_singlescale

@@ -68,6 +68,17 @@ xpd_cmi  vcmi     bias_pd  avss   avss sg13_hv_nmos w=1u   l=0.5u
 xpd_pc   vbp_cas  pdb      avdd   avdd sg13_hv_pmos w=1u   l=0.5u
 xpd_pr   vbp_ref  pdb      avdd   avdd sg13_hv_pmos w=1u   l=0.5u
 
+* Pulls on the nodes that every other device leaves open in power-down.
+* Without them the operating point of the start-up testbench failed at
+* slow_cold, because leakage alone cannot define these nodes there. They
+* carry only leakage, so they are small.
+xpd_hd   hdet     bias_pd  avss   avss sg13_hv_nmos w=0.5u l=0.5u       ; supply check reads low
+xpd_lh   lvh      bias_pd  avss   avss sg13_hv_nmos w=0.5u l=0.5u       ; xlv_d unfed while xlv_p is off
+xpd_lv   lowv     pdb      avdd   avdd sg13_hv_pmos w=0.5u l=0.5u       ; low-supply flag asserted
+xpd_op   okp      bias_pd  avss   avss sg13_hv_nmos w=0.5u l=0.5u       ; level of okd, so xok_p1 stays off
+xpd_cr   cmir     bias_pd  avss   avss sg13_hv_nmos w=0.5u l=0.5u       ; both replica diodes unfed while xcmi_p is off
+xpd_rc   refc     pdb      avdd   avdd sg13_hv_pmos w=0.5u l=0.5u       ; level of vbp_ref and vbp_cas, xref_l and xref_c off
+
 * ---------------------------------------------------------------------------
 * DAC replica tail bias
 * ---------------------------------------------------------------------------
