@@ -13,25 +13,44 @@ CORNERS  := slow_cold,slow_hot,fast_cold,fast_hot
 RTL      := rtl/swecal_ctrl.sv
 COSIM    := build/rtl/swecal_ctrl_cosim
 TESTBENCH := build/rtl/swecal_ctrl_tb
-STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc
+STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc
+RECORDS  := bench/records.toml
+CROSSINGS := x_slow_cold_bcs,x_fast_hot_low,x_slow_hot_bcs,x_fast_hot_wcs
+BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay latch_check sc_switch
 
-.PHONY: typ corners mc test rtl rtl-check cosim stimulus signoff clean
+.PHONY: typ corners mc test rtl rtl-check cosim stimulus signoff clean powerup crossings
 
 # ---------------------------------------------------------------------------
 # Whole circuit
 # ---------------------------------------------------------------------------
 
-typ: cosim
+typ: cosim gds
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples 0
 
-corners: cosim
+corners: cosim gds
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNERS) --samples 0 -j $(JOBS)
 
-mc: cosim
+mc: cosim gds
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
 
-signoff: cosim
+signoff: cosim gds
 	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+
+powerup: cosim gds
+	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 -j 2 --out build/powerup
+
+# Every block bench at the four crossings, level_up also at its own, and the
+# whole stage at the three hot crossings at 3.0 V
+crossings: cosim gds
+	for bench in $(BLOCK_BENCHES); do \
+	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench; \
+	done
+	$(SIGNOFF) sim $(RECORDS) shifter_delay --corner x_shifter --out build/crossings/shifter_x
+	$(SIGNOFF) sim $(RECORDS) stage --corner x_slow_hot_bcs,x_fast_hot_low,x_fast_hot_wcs -j $(JOBS) --out build/crossings/stage
 
 # ---------------------------------------------------------------------------
 # Logic
@@ -59,9 +78,37 @@ rtl-check: $(TESTBENCH)
 stimulus:
 	$(PYTHON) bench/phases.py stage > bench/stage_stimulus.inc
 	$(PYTHON) bench/phases.py untrimmed > bench/untrimmed_stimulus.inc
+	$(PYTHON) bench/phases.py powerup > bench/powerup_stimulus.inc
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS      := build/layout/ota_core.gds
+
+.PHONY: gds layout layout-png
+
+gds: $(GDS)
+
+# Magic exits 0 after a script error, so the GDS is removed first and must reappear
+$(GDS): layout/ota_core.tcl
+	@mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log
+	test -s $@
+
+layout: gds
+	$(SIGNOFF) run signoff/ota_core.toml
+
+layout-png: $(GDS)
+	$(PYTHON) layout/plot_layout.py $(GDS) doc/ota_core_layout.png
+

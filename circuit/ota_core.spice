@@ -8,8 +8,8 @@
 xtail    tail vbn_tail avss avss sg13_hv_nmos w=80u  l=2u   ng=16  ; 160 uA at 2 uA/um, Vdsat 0.32 V at slow_hot
 
 * input pair, inp drives xn so that outn falls
-xin_p    xn   inp      tail avss sg13_hv_nmos w=90u  l=1.5u ng=10  ; 0.6 mV Vt sigma, gm 0.82 mS at 80 uA
-xin_n    xp   inn      tail avss sg13_hv_nmos w=90u  l=1.5u ng=10
+xin_p    xn   inp      tail avss sg13_hv_nmos w=90u  l=1.5u ng=8   ; 0.6 mV Vt sigma, gm 0.82 mS at 80 uA
+xin_n    xp   inn      tail avss sg13_hv_nmos w=90u  l=1.5u ng=8
 
 * NMOS cascodes
 xncas_n  outn vbn_cas  xn   avss sg13_hv_nmos w=80u  l=1u   ng=8   ; Vdsat 0.22 V at fast_hot
