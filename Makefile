@@ -41,16 +41,16 @@ signoff: cosim gds
 # ---------------------------------------------------------------------------
 
 powerup: cosim gds
-	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 -j 2 --out build/powerup
+	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 --samples 0 -j 2 --out build/powerup
 
 # Every block bench at the four crossings, level_up also at its own, and the
 # whole stage at the three hot crossings at 3.0 V
 crossings: cosim gds
 	for bench in $(BLOCK_BENCHES); do \
-	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench; \
+	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench; \
 	done
-	$(SIGNOFF) sim $(RECORDS) shifter_delay --corner x_shifter --out build/crossings/shifter_x
-	$(SIGNOFF) sim $(RECORDS) stage --corner x_slow_hot_bcs,x_fast_hot_low,x_fast_hot_wcs -j $(JOBS) --out build/crossings/stage
+	$(SIGNOFF) sim $(RECORDS) shifter_delay --corner x_shifter --samples 0 --out build/crossings/shifter_x
+	$(SIGNOFF) sim $(RECORDS) stage --corner x_slow_hot_bcs,x_fast_hot_low,x_fast_hot_wcs --samples 0 -j $(JOBS) --out build/crossings/stage
 
 # ---------------------------------------------------------------------------
 # Logic

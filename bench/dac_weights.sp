@@ -80,7 +80,7 @@ let valid = 1
 
 * operating point at code 0
 op
-let gm1 = @n.xota.xin_p.nsg13_hv_nmos[gm]
+* No probe into the OTA, whose devices are renumbered when it is extracted
 let gmrep = @n.xdut.xrep_p.nsg13_hv_nmos[gm]
 let tailmargin = @n.xdut.xrtail.nsg13_hv_nmos[vds] - @n.xdut.xrtail.nsg13_hv_nmos[vdss]
 let vbp = v(xdut.vbp)
@@ -88,7 +88,7 @@ let span = v(xdut.vhi) - v(xdut.vlo)
 let idac = -i(vdacdd) * 1e6
 let idiv = -i(vcmref) * 1e6
 let vxp = v(xp)
-echo "info gm1 $&gm1 S, replica gm $&gmrep S, replica tail vds-vdsat $&tailmargin V"
+echo "info replica gm $&gmrep S, replica tail vds-vdsat $&tailmargin V"
 echo "info vbp $&vbp V, divider span $&span V, xp $&vxp V"
 echo "info trim supply $&idac uA, divider $&idiv uA"
 

@@ -5,6 +5,7 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/stage_stimulus.inc
+.include $ROOT/bench/stage_dut.inc
 
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models held the step near 0.3 ns at every phase
@@ -12,7 +13,7 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 .option reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
-* Supplies and reference
+* Supplies
 * ---------------------------------------------------------------------------
 
 * The supplies ramp from zero under uic, because ngspice finds no operating
@@ -25,46 +26,6 @@ vavdd  avdd_src 0 pwl(0 0 0.1u 0 0.4u {vdd})
 ravdd  avdd_src avdd 0.5
 vdvdd  dvdd_src 0 pwl(0 0 0.1u {dvdd})
 rdvdd  dvdd_src dvdd 0.5
-vvcm   vcm_src  0 1.65
-rvcm   vcm_src  vcm 10
-
-* ---------------------------------------------------------------------------
-* Differential input around the reference
-* ---------------------------------------------------------------------------
-
-einp   inp_src vcm_src vin_diff 0  0.5
-einn   inn_src vcm_src vin_diff 0 -0.5
-rinp   inp_src inp 500
-rinn   inn_src inn 500
-
-* ---------------------------------------------------------------------------
-* Trim logic
-* ---------------------------------------------------------------------------
-
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/swecal_ctrl_cosim"]
-.model to_logic   adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=0.1n fall_delay=0.1n
-.model from_logic dac_bridge out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n
-
-ain   [bias_ok decision rstn clk] [d_bias_ok d_decision d_rstn d_clk] to_logic
-actrl [d_bias_ok d_decision d_rstn d_clk]
-+     [d_done d_bias_pd d_strobe d_cal_reset d_cal d_round
-+      d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ctrl_model
-aout  [d_done d_bias_pd d_strobe d_cal_reset d_cal d_round
-+      d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
-+     [done bias_pd strobe cal_reset cal round
-+      trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0] from_logic
-
-* ---------------------------------------------------------------------------
-* Stage and its next-stage load
-* ---------------------------------------------------------------------------
-
-xdut avdd 0 dvdd inp inn outp outn vcm phi1 phi1e phi2
-+    trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 round cal cal_reset strobe bias_pd
-+    decision bias_ok swecal_analog
-
-* SAR input sampling capacitor of the next stage
-xloadp outp 0 cap_cmim w=11.55u l=11.55u
-xloadn outn 0 cap_cmim w=11.55u l=11.55u
 
 .control
 save v(outp) v(outn) v(phi2_src) v(clk) v(rstn) v(done) v(avdd_src) v(dvdd_src) v(vcm_src)

@@ -46,10 +46,17 @@ branch current has headroom above a diode. Run: bias_startup at typ.
 
 The open-loop OTA benches need servos to hold the outputs. The first
 servos left one DC path open and then had too much gain, which disturbed
-the measured loop gain. The common-mode servo now stands in for the CMFB
-at every frequency, because an open output common mode leaves the AC
-matrix close to singular at the hot corners, and the offset servo acts at
-DC only. Runs: ota_ac and loop at every corner.
+the measured loop gain. A common-mode servo then stood in for the CMFB at
+every frequency, because an open output common mode left the AC matrix
+close to singular at the hot corners. That ideal source hid the CMFB from
+the gain and loop benches, so both now load the OTA with the real cmfb held
+in its amplify state (phi2 and phi1b high). vbp_load then sees only
+capacitors, and its operating point is set through 1 Gohm from a buffered
+error filtered at 1e9 s, so that the servo has no gain at any analysed
+frequency. The gain moved by less than 0.2 dB from the figures with the
+ideal source, and the phase margin rose by up to 2.2 degrees under the
+heavier output load of the CMFB capacitors. Runs: ota_ac and loop at every corner,
+schematic (73.2 to 74.6 dB, 82.6 to 85.0 degrees).
 
 1.6 Operating point with uic in the start-up bench
 --------------------------------------------------
@@ -84,11 +91,38 @@ cmfb_loop at typ, 81.8 degrees in the phi1 load.
 The start-up bench failed its operating point at slow_cold, where copies
 of bias_gen sit in power-down at full supply. Several nodes of the flag and
 reference branches are left open by every device in power-down, and at
--40 C the kit's leakage is too small to define them. The bench adds 1e14
-ohm from every node to ground, which draws 30 fA at 3 V and makes the
-operating point converge at every corner. A power-down pull on each of
-those nodes would be the circuit fix, and is not made yet. Run:
-bias_startup at every corner, 6.5 to 15.0 ns.
+-40 C the kit's leakage is too small to define them. The bench first added
+1e14 ohm from every node to ground. bias_gen now has a small pull on each
+of those six nodes (hdet, lvh, okp and cmir low, lowv and refc high), each
+at the level that its other devices imply in power-down, and the bench
+option is gone. The pulls leak 9 to 78 fA in operation (ota_ac operating
+point, typ). Run: bias_startup at every corner, schematic, start-up 6.5 to
+15.0 ns and bias_ok rising at 2.00 to 2.29 V of AVDD.
+
+1.10 Negative power-down current in the start-up log
+----------------------------------------------------
+
+The power-down supply current printed by the start-up bench came out at
+-0.47 nA (typ) and -0.90 nA (slow_cold). It was read at 0.9 us, after the
+other copies of bias_gen had started and moved the shared vcm node, which
+couples into the powered-down copy through the n-well capacitance. The
+current is now read at the operating point (8.6 pA at typ, 7.9 nA at
+fast_hot). No row depends on the line. Run: bias_startup at every corner.
+
+1.11 Loop gain that depended on the solver
+------------------------------------------
+
+With the real CMFB in the loop bench, the loop gain came out with spikes
+of up to 100 dB above 1 MHz at ff, 125 C and 3.0 V, and a negative phase
+margin was read there. A raised pivot threshold or the KLU solver moved
+the fault to other corners. The loop was broken by 1e6 H inductors and
+1e-3 F capacitors, whose admittances span so many decades that the AC
+matrix was badly scaled. The DUT gates now follow the summing nodes
+through a filter at 1e9 s, which closes the loop at DC only, and take the
+test signal from an ideal source. The curves are smooth at all nine
+corners and crossings, with the phase margin within 0.3 degrees of the
+good runs of the old break. Run: loop at the five corners and the four
+crossings, extracted core, 82.6 to 84.9 degrees.
 
 2. Logic in the whole circuit
 =============================
@@ -175,6 +209,353 @@ size does not follow the size of the offset (sample 6 moved by 194 uV
 with a trim of only 4.5 LSB), so it comes from mismatch terms whose
 input-referred value changes with temperature, such as the current
 factor of the pair and the load currents, whose weight grows with the
-overdrive as the mobility falls. No fix has been tried yet. The likely
-fix is to shrink those terms, with larger PMOS loads and a lower load
-to pair transconductance ratio; the row stays on the pending list.
+overdrive as the mobility falls.
+
+The terms were then sized one at a time with a copy of the ota_ac bench
+that adds a 1 mV source in series with one gate, or a current of 1% of
+the branch current across one device, and reads the input-referred
+offset at 27 C and at 125 C (typ, schematic, run by hand and not kept).
+The figures per unit term follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - 27 C (uV)
+     - 125 C (uV)
+   * - Pair Vt, 1 mV
+     - -1000
+     - -1000
+   * - Load Vt, 1 mV
+     - -792
+     - -765
+   * - NMOS cascode Vt, 1 mV
+     - -18
+     - -17
+   * - PMOS cascode Vt, 1 mV
+     - -3
+     - -3
+   * - Load current, 1%
+     - -1009
+     - -1327
+   * - Pair current, 1%
+     - +999
+     - +1315
+
+The bias holds the pair's gm constant while its current rises by about
+30% at 125 C, so every current-factor term, referred to the input as
+(dbeta/beta) I/gm, grows by about 32%, while the threshold terms stay. The
+kit draws an absolute length error of 3 nm for each device, not scaled by
+area, which is 0.2% of beta at the 1.5 um length of both the pair and the
+loads. That gives about 280 uV a term and some 130 uV rms of drift for a
+schematic device of many fingers, which carries one draw. A proxy of the
+same 10 samples (untrimmed bench at typ and at 125 C, schematic) gave
+141 uV rms.
+
+The extracted core has one kit device a finger, and the kit draws the
+length error of each independently, so the current-factor terms shrink
+by the square root of the finger count (8 to 16). With the drawn core in
+the stage, the row is met: -98 to +105 uV over the ten samples (drift,
+typ, ten mismatch samples, extracted core). Its calibrated offsets were
+-45 to +35 uV and its codes 102 to 135. The schematic figure is kept
+above as the case in which the length errors of all fingers move
+together.
+
+5. Drawn core
+=============
+
+The core is drawn by a Magic script from the kit's device generators. Each
+device of the input pair is four units of two 11.25 um fingers, placed ABBA
+over BAAB with a dummy at each row end, and the PMOS loads are drawn the
+same way with four-finger units. The input pair went from 10 to 8 fingers a
+device for that split, at the same W and L (ota_ac, typ, schematic, 74.46 dB
+with 10 fingers and 74.52 dB with 8). The drawn core measures 44.9 by
+98.4 um and passes DRC and LVS (signoff run of the core's configuration).
+The estimated wire loads of the analog top level all stand for wires
+between blocks, so none was removed when the extracted core came in.
+
+5.1 Second unit refused by the generator
+----------------------------------------
+
+A second generator call with the same parameters at the same box stopped
+with "Can't place a cell on an exact copy of itself". Each unit is now
+generated at a parking box far outside the cell and moved into place.
+
+5.2 Diffusion off the cell origin
+---------------------------------
+
+With only the top gate contact drawn, the generator puts the diffusion
+0.095 um below the subcell origin, and the first rows were placed that far
+off their wires. Units are now placed by their diffusion centre.
+
+5.3 Row width counted the dummies once
+--------------------------------------
+
+The row width left out one dummy, so the right dummy overlapped the last
+unit, and Magic reported four problems while writing the GDS. The formula
+now counts both.
+
+5.4 Script errors that still gave a GDS
+---------------------------------------
+
+Magic exits 0 after a Tcl error, so a broken script could leave an old
+GDS in place. The gds target removes the file first and fails when it is
+not written again.
+
+5.5 Unequal input parasitics
+----------------------------
+
+The first wiring gave 5.18 fF from inp to xn against 4.49 fF from inn to
+xp. Swapping the drain buses in the upper row of the pair and stretching
+the pair trunks brought these to 6.33 and 6.24 fF (signoff extract of the
+core). The same swap in the load rows made vbp_load to yn and yp worse
+(9.38 against 11.47 fF) and was undone there. Smaller differences remain
+on low-impedance nodes (avdd to yn 10.82 fF, to yp 11.46 fF).
+
+5.6 Rule script as a bench of the core's configuration
+------------------------------------------------------
+
+The own LU.b and wide-metal figures were first a command bench of the
+core's configuration. A configuration of kind analog asks a command bench
+for its cell, and then refuses figures from a command that never reads
+the netlist, which a GDS measure never does. The bench now sits in the
+stage configuration, as the logic bench does, with no corners, and judges
+the GDS that the stage configuration simulates extracted.
+
+6. Records outside CI
+=====================
+
+6.1 Crossings of the ranges
+---------------------------
+
+make crossings runs every block bench once at four crossings that the
+ranges allow and that no corner covers, and level_up at its own crossing.
+All use the extracted core where the bench holds it. The crossings are
+the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - MOS
+     - Passives
+     - Temperature
+     - AVDD, DVDD
+   * - x_slow_cold_bcs
+     - ss
+     - bcs
+     - -40 C
+     - 3.0 V, 1.08 V
+   * - x_fast_hot_low
+     - ff
+     - bcs
+     - 125 C
+     - 3.0 V, 1.08 V
+   * - x_slow_hot_bcs
+     - ss
+     - bcs
+     - 125 C
+     - 3.0 V, 1.08 V
+   * - x_fast_hot_wcs
+     - ff
+     - wcs
+     - 125 C
+     - 3.0 V, 1.08 V
+   * - x_shifter
+     - ss
+     - wcs
+     - -40 C
+     - 3.6 V, 1.08 V
+
+Slow and cold with wcs passives is the slow_cold corner itself, so the
+cold crossing takes bcs passives. Every row that a block bench carries
+was met at every crossing, as the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - x_slow_cold_bcs
+     - x_fast_hot_low
+     - x_slow_hot_bcs
+     - x_fast_hot_wcs
+   * - ota_ac, gain (dB)
+     - 74.28
+     - 73.12
+     - 72.76
+     - 74.00
+   * - loop, phase margin (deg)
+     - 83.4
+     - 83.3
+     - 83.9
+     - 84.3
+   * - cmfb_loop, phase margin (deg)
+     - 79.6
+     - 80.8
+     - 79.6
+     - 80.6
+   * - bias_startup, start-up (ns)
+     - 8.86
+     - 13.70
+     - 16.13
+     - 12.98
+   * - bias_startup, AVDD at bias_ok (V)
+     - 2.34
+     - 1.99
+     - 2.28
+     - 1.88
+   * - dac_weights, LSB (uV)
+     - 69.70
+     - 70.90
+     - 69.61
+     - 70.99
+   * - dac_weights, carry DNL (LSB)
+     - -0.002
+     - -0.004
+     - -0.004
+     - -0.004
+   * - dac_weights, rounding shift (LSB)
+     - 0.501
+     - 0.501
+     - 0.501
+     - 0.501
+   * - shifter_delay (ns)
+     - 1.79
+     - 2.12
+     - 2.62
+     - 2.12
+   * - latch_check, wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sc_switch, gate errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sc_switch, non-overlap (ns)
+     - 2.27
+     - 2.29
+     - 2.28
+     - 2.29
+
+The whole stage was run at the three hot crossings at 3.0 V, which hold
+the PMOS headroom case of R6 (stage, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - x_slow_hot_bcs
+     - x_fast_hot_low
+     - x_fast_hot_wcs
+   * - Offset after calibration (uV)
+     - 21.1
+     - 22.1
+     - 21.1
+   * - Trim code
+     - 127
+     - 127
+     - 127
+   * - Calibration cycles
+     - 116
+     - 116
+     - 117
+   * - Settling of the 1 V step (ns)
+     - 23.2
+     - 22.8
+     - 31.6
+   * - Settled output for +0.5 V (V)
+     - 0.99896
+     - 0.99906
+     - 0.99930
+   * - Supply power (mW)
+     - 1.37
+     - 1.32
+     - 0.97
+
+The 1 V step settles within 32 ns at every hot crossing, so the output
+reaches 2.15 V with headroom to spare, and every stage row is met there.
+
+At x_shifter, level_up gave 1.54 ns with full 3.6 V swing (shifter_delay),
+against the 10 ns row, which covers R9.
+
+The first crossing run stopped in two benches. The loop gain at
+x_fast_hot_low and x_fast_hot_wcs came out with spikes from a badly
+scaled AC matrix (section 1.11). dac_weights probed the gm of one input
+device of the OTA by its instance name, which the extracted core renames,
+so ngspice stopped. The probe only fed an information line and is gone.
+
+6.2 Power-up
+------------
+
+make powerup runs the whole circuit from zero in two cases (powerup,
+extracted core). In the first, AVDD ramps from 0.2 us to 10.2 us with
+rst_n low, and rst_n is released at 10.5 us, once AVDD has passed 3.0 V
+at every corner. In the second, AVDD is up at 0.4 us and rst_n released at
+0.5 us, and AVDD then dips to 1.2 V from 6.5 us to 7.5 us, in the third
+bit of the search, below the level at which bias_ok rises. Both cases end
+with done high and the offset within 200 uV, and in the second bias_ok
+falls once and the search starts again. The run was repeated at slow_cold
+and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Code
+     - Offset (uV)
+     - Cycles after reset
+     - Searches
+     - done (us)
+   * - AVDD ramp
+     - typ
+     - 127
+     - 21.1
+     - 117
+     - 1
+     - 22.15
+   * - AVDD ramp
+     - slow_cold
+     - 127
+     - 20.3
+     - 120
+     - 1
+     - 22.45
+   * - AVDD ramp
+     - fast_hot
+     - 127
+     - 22.5
+     - 116
+     - 1
+     - 22.05
+   * - AVDD dip
+     - typ
+     - 127
+     - 21.1
+     - 188
+     - 2
+     - 19.25
+   * - AVDD dip
+     - slow_cold
+     - 127
+     - 20.3
+     - 189
+     - 2
+     - 19.35
+   * - AVDD dip
+     - fast_hot
+     - 127
+     - 22.5
+     - 187
+     - 2
+     - 19.15
+
+The first run of the dip at slow_cold (schematic core) stopped the solver
+with "timestep too small" at 6.76 us, while AVDD was at 1.2 V and the
+level shifters and the latch lost their supply. The stimulus now carries the 2 ns breakpoint
+grid of section 3.3 from 6.5 us to 7.0 us as well, and the case runs
+through at every corner tried.
+

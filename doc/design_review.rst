@@ -10,9 +10,10 @@ swecal design review
 ===========
 
 Each fault that reviewers showed in the plan, with a failing case, is kept below
-with its severity, the change made, and the bench or run that covers it. R6 and R9
-are crossing runs that are made before the corners are closed, and stay on the
-pending list until then. Case P1 came from a second reading of the plan.
+with its severity, the change made, and the bench or run that covers it. R5, R6,
+R9 and P1 are covered by records that are too long for CI: the power-up run
+(make powerup) and the crossing runs (make crossings), whose figures are kept in
+the design notes, section 6. Case P1 came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +57,15 @@ pending list until then. Case P1 came from a second reading of the plan.
      - bias_ok through a level_down, search held until it has been high for
        the start-up count and restarted when it falls
      - swecal_ctrl_tb drops bias_ok mid-search, and the stage bench waits on
-       bias_ok. The power-up run of the whole circuit is pending
+       bias_ok. The power-up run of the whole circuit (powerup, typ,
+       extracted core) ramps AVDD over 10 us, and in its second case dips
+       AVDD mid-search, which restarts the search
    * - R6
      - PMOS headroom at ss and ff with bcs passives, 125 C, 3.0 V
      - medium
      - Vov(pload) + Vov(pcas) budgeted at 0.33 V at typical
-     - Planned crossing runs of ota_ac and stage, pending
+     - ota_ac, loop and stage at ss and ff with bcs passives, 125 C, 3.0 V
+       (make crossings, extracted core)
    * - R7
      - 66 dB at typical gives 59.2 dB at fast_hot
      - medium
@@ -76,7 +80,7 @@ pending list until then. Case P1 came from a second reading of the plan.
      - level_up at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V never simulated
      - medium
      - level_up designed at that crossing
-     - shifter_delay at the crossing, planned with the crossing runs, pending
+     - shifter_delay at that crossing (make crossings)
    * - R10
      - CM loop checked only in the amplify load
      - medium
@@ -101,5 +105,6 @@ pending list until then. Case P1 came from a second reading of the plan.
      - bias_startup prints the AVDD at which bias_ok rises on a ramp (2.00 to
        2.29 V over the five corners, schematic, CI run) in the project row
        bias_ok_supply, which confirms the case. The rule is stated in the
-       datasheet, and the power-up run, which releases rst_n that way, is
-       pending
+       datasheet, and the power-up run (powerup, typ, extracted core)
+       releases rst_n that way and ends with done high and the offset
+       within 200 uV

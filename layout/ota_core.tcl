@@ -317,54 +317,31 @@ foreach y {22.525 34.975} pattern {ABBA BAAB} index {1 2} order {{xn xp} {xp xn}
 }
 
 # ---------------------------------------------------------------------------
-# NMOS cascodes
+# Cascodes, one device each side of the centre line
 # ---------------------------------------------------------------------------
 
-set width   10
-set length  1
-set fingers 8
-set y       49.2
-set half    [half_width $fingers $length]
-set centre  [expr {$half + 0.75}]
-set bottom  [expr {$y - $width / 2.0}]
-set top     [expr {$y + $width / 2.0}]
-set source  [list [expr {$bottom + 1.5}] [expr {$bottom + 2.5}]]
-set drain   [list [expr {$top - 2.5}] [expr {$top - 1.5}]]
+proc cascode_pair {type width length fingers y names inners outers bias} {
+    global common
+    set half    [half_width $fingers $length]
+    set centre  [expr {$half + 0.75}]
+    set bottom  [expr {$y - $width / 2.0}]
+    set top     [expr {$y + $width / 2.0}]
+    set source  [list [expr {$bottom + 1.5}] [expr {$bottom + 2.5}]]
+    set drain   [list [expr {$top - 2.5}] [expr {$top - 1.5}]]
 
-foreach side {-1 1} name {ncas_n ncas_p} inner {xn xp} outer {outn outp} {
-    set x [expr {$side * $centre}]
-    unit $name sg13_hv_nmos $x $y 0 [list w $width l $length nf $fingers {*}$common]
-    wire_unit $x $fingers $length $source $drain
-    bus $inner [expr {$x - $half}] [expr {$x + $half}] {*}$source
-    bus $outer [expr {$x - $half}] [expr {$x + $half}] {*}$drain
+    foreach side {-1 1} name $names inner $inners outer $outers {
+        set x [expr {$side * $centre}]
+        unit $name $type $x $y 0 [list w $width l $length nf $fingers {*}$common]
+        wire_unit $x $fingers $length $source $drain
+        bus $inner [expr {$x - $half}] [expr {$x + $half}] {*}$source
+        bus $outer [expr {$x - $half}] [expr {$x + $half}] {*}$drain
+    }
+
+    gate_line $bias {*}[gate_bar $y $width 0]
 }
 
-gate_line vbn_cas {*}[gate_bar $y $width 0]
-
-# ---------------------------------------------------------------------------
-# PMOS cascodes
-# ---------------------------------------------------------------------------
-
-set width   10
-set length  0.5
-set fingers 16
-set y       67.3
-set half    [half_width $fingers $length]
-set centre  [expr {$half + 0.75}]
-set bottom  [expr {$y - $width / 2.0}]
-set top     [expr {$y + $width / 2.0}]
-set source  [list [expr {$bottom + 1.5}] [expr {$bottom + 2.5}]]
-set drain   [list [expr {$top - 2.5}] [expr {$top - 1.5}]]
-
-foreach side {-1 1} name {pcas_n pcas_p} inner {yn yp} outer {outn outp} {
-    set x [expr {$side * $centre}]
-    unit $name sg13_hv_pmos $x $y 0 [list w $width l $length nf $fingers {*}$common]
-    wire_unit $x $fingers $length $source $drain
-    bus $inner [expr {$x - $half}] [expr {$x + $half}] {*}$source
-    bus $outer [expr {$x - $half}] [expr {$x + $half}] {*}$drain
-}
-
-gate_line vbp_cas {*}[gate_bar $y $width 0]
+cascode_pair sg13_hv_nmos 10 1   8  49.2 {ncas_n ncas_p} {xn xp} {outn outp} vbn_cas
+cascode_pair sg13_hv_pmos 10 0.5 16 67.3 {pcas_n pcas_p} {yn yp} {outn outp} vbp_cas
 
 # ---------------------------------------------------------------------------
 # PMOS loads, ABBA over BAAB

@@ -229,6 +229,50 @@ def untrimmed(directory):
     return {"offset_mv": offset * 1e3}
 
 
+def powerup(directory):
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "ready"] + TRIM_COLUMNS
+    table = read_table(Path(directory) / "powerup.dat", columns)
+    times = table["time"]
+    level = 0.5 * max(table["rstn"])
+
+    reset_release = _first_rise(times, table["rstn"])
+    ready_falls = [edge for edge in crossings(times, table["ready"], level, rising=False) if edge > reset_release]
+    done_rises = [edge for edge in crossings(times, table["done"], level) if edge > reset_release]
+    if not done_rises:
+        raise MeasureError("done never rises after reset release")
+    done = done_rises[-1]
+    if value_at(times, table["done"], times[-1]) < level:
+        raise MeasureError("done is low at the end of the record")
+
+    # A search starts where the code steps from the start-up code to the first trial
+    starts = 0
+    previous = None
+    for row, when in enumerate(times):
+        if when < reset_release:
+            continue
+        code = _trim_code([table[name][row] for name in TRIM_COLUMNS], level)
+        if previous == 127 and code == 128:
+            starts += 1
+        previous = code
+
+    phases = [pair for pair in _amplify_phases(table) if pair[0] > done + 200e-9]
+    if len(phases) < 2:
+        raise MeasureError("fewer than two conversions after done")
+    ends = [fall - SAMPLE_BEFORE_EDGE for _, fall in phases[-2:]]
+    offset = input_referred_offset(times, table["vdiff"], ends)
+    code = _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level)
+
+    return {
+        "offset_uv": offset * 1e6,
+        "trim_code": code,
+        "cal_cycles": cycles_between(times, table["clk"], reset_release, done),
+        "search_starts": starts,
+        "ready_falls": len(ready_falls),
+        "release_us": reset_release * 1e6,
+        "done_us": done * 1e6,
+    }
+
+
 def ota_ac(directory):
     table = read_table(Path(directory) / "ota_ac.dat", ["frequency", "gain_re", "gain_im"])
     return {"gain_db": dc_gain_db(table["frequency"], table["gain_re"], table["gain_im"])}
@@ -252,6 +296,7 @@ def cmfb_loop(directory):
 BENCHES = {
     "stage": stage,
     "untrimmed": untrimmed,
+    "powerup": powerup,
     "ota_ac": ota_ac,
     "loop": loop,
     "cmfb_loop": cmfb_loop,

@@ -222,6 +222,57 @@ def test_search_trace_lists_the_codes_in_order(tmp_path):
     assert all("=" not in line for line in lines)
 
 
+def synthetic_powerup(directory, offset, schedule, ready_low=(), done_time=2.0e-6):
+    step = 1e-9
+    times = [index * step for index in range(3001)]
+    amplify = [(2.3e-6, 2.4e-6), (2.5e-6, 2.6e-6)]
+    columns = {name: [] for name in ["time", "vdiff", "phi2", "clk", "rstn", "done", "ready"]}
+    for index in range(8):
+        columns[f"trim{index}"] = []
+    for when in times:
+        code = [value for start, value in schedule if when >= start][-1]
+        phase = any(rise <= when < fall for rise, fall in amplify)
+        columns["time"].append(when)
+        columns["vdiff"].append(2 * offset if phase else 0.0)
+        columns["phi2"].append(3.3 if phase else 0.0)
+        columns["clk"].append(1.2 if (when % 100e-9) >= 50e-9 else 0.0)
+        columns["rstn"].append(1.2 if when >= 0.25e-6 else 0.0)
+        low = any(start <= when < stop for start, stop in ready_low)
+        columns["ready"].append(0.0 if when < 0.4e-6 or low else 1.2)
+        columns["done"].append(1.2 if when >= done_time else 0.0)
+        for index in range(8):
+            columns[f"trim{index}"].append(1.2 if (code >> index) & 1 else 0.0)
+    write_table(Path(directory) / "powerup.dat", columns)
+
+
+def test_powerup_reduction_of_one_search(tmp_path):
+    synthetic_powerup(tmp_path, 60e-6, [(0.0, 127), (0.65e-6, 128), (0.75e-6, 192), (1.5e-6, 131)])
+    figures = measure.powerup(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(60.0, rel=1e-3)
+    assert figures["trim_code"] == 131
+    assert figures["search_starts"] == 1
+    assert figures["ready_falls"] == 0
+    assert figures["cal_cycles"] == 17
+    assert figures["release_us"] == pytest.approx(0.25, abs=1e-3)
+    assert figures["done_us"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_powerup_counts_a_restarted_search(tmp_path):
+    schedule = [(0.0, 127), (0.65e-6, 128), (0.75e-6, 64), (1.0e-6, 127), (1.2e-6, 128), (1.3e-6, 96)]
+    synthetic_powerup(tmp_path, -45e-6, schedule, ready_low=[(0.9e-6, 1.1e-6)])
+    figures = measure.powerup(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(-45.0, rel=1e-3)
+    assert figures["trim_code"] == 96
+    assert figures["search_starts"] == 2
+    assert figures["ready_falls"] == 1
+
+
+def test_powerup_fails_when_done_never_rises(tmp_path):
+    synthetic_powerup(tmp_path, 0.0, [(0.0, 127)], done_time=10.0)
+    with pytest.raises(MeasureError, match="done never rises"):
+        measure.powerup(tmp_path)
+
+
 def test_stage_reduction_fails_without_data(tmp_path):
     with pytest.raises(MeasureError, match="no such data file"):
         measure.stage(tmp_path)
