@@ -261,6 +261,24 @@ typ, ten mismatch samples, extracted core). Its calibrated offsets were
 above as the case in which the length errors of all fingers move
 together.
 
+One attempt was made on the schematic, in a copy of the project, with the
+same ten samples of the present netlist, which gave -172 to +343 uV before
+the change (drift, typ, ten mismatch samples, schematic). The draws differ
+from those of the CI run above, because the netlist has since changed.
+
+1. PMOS loads at 320/3 um with 32 fingers in place of 160/1.5 um with 16,
+   and the load reference of bias_gen at 20/3 um, which keeps W/L and the
+   current density and halves the length term of the loads. The drift came
+   to -85 to +190 uV (drift, typ, ten samples, schematic), and the untrimmed
+   sigma of the proxy fell from 1.32 to 1.17 mV. Gain (73.5 to 74.9 dB) and
+   loop phase margin (82.6 to 85.0 degrees) at the five corners, the CM loop,
+   the trim step and the stage at typ and slow_hot stayed met. The load gate
+   capacitance on vbp_load grew from about 1.5 pF to 5.9 pF.
+
+The change is not taken into the drawn core, because the drawn core meets
+the row without it, and the schematic margin it gives is only 10 uV for
+four times the load gate area and a redraw of the load rows.
+
 5. Drawn core
 =============
 

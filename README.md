@@ -115,11 +115,12 @@ The ports of the analog top level are listed in the following table.
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the analog top level |
 | rtl/ | swecal_ctrl, its d_cosim wrapper and its Icarus bench |
-| bench/ | ngspice benches, the stimulus generator and the drift command |
-| swecal/ | offset, settling, gain and phase-margin measurements |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| bench/ | ngspice benches, the stimulus generator, the drift command and the records outside CI |
+| layout/ | Magic script of the drawn OTA core and its plot script |
+| swecal/ | offset, settling, gain and phase-margin measurements, and the own layout rule script |
+| signoff/ | sign-off configurations of the stage and the drawn core, locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the plot of the drawn core |
 
 ## 5. Verification and sign-off
 
@@ -137,19 +138,31 @@ of a search.
 
 ## 6. Running
 
-The kit must be under $PDK_ROOT, with ngspice, Icarus Verilog and `signoff`
-on the path. On a fresh machine the following two commands set up and run
-the whole circuit at typical and then the tests.
+The kit must be under $PDK_ROOT, with ngspice, Icarus Verilog, Magic and
+`signoff` on the path, and the klayout Python module importable from
+python3. On a fresh machine the following two commands set up and run the
+whole circuit at typical and then the tests.
 
 ```
 python3 -m pip install pytest
 make typ test
 ```
 
-`make typ` builds the logic for d_cosim and prints the residual offset, the
-trim code and the settled output. `make corners` and `make mc SEED=7`
-repeat the stage bench at the other corners and over mismatch, and
-`make signoff` runs the whole sign-off. CI runs `.ci/run`.
+`make typ` builds the logic for d_cosim and the GDS of the core, and prints
+the residual offset, the trim code and the settled output. `make corners`
+and `make mc SEED=7` repeat the stage bench at the other corners and over
+mismatch, and `make signoff` runs the stage's sign-off. CI runs `.ci/run`.
+
+The drawn core is built by `make gds` into build/layout/ota_core.gds.
+`make layout` runs the core's own sign-off (DRC, LVS and the OTA gain on
+the extracted core at the five corners), and `make layout-png` redraws
+doc/ota_core_layout.png, which needs matplotlib.
+
+Two records are too long for CI and are run by hand, with their figures
+kept in the design notes, section 6. `make powerup` runs the whole circuit
+from zero with AVDD ramped over 10 us, and a second case with a supply dip
+in the middle of the search. `make crossings` runs each block bench at the
+crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
