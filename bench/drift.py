@@ -62,11 +62,22 @@ def forced_deck(code, header, netlist):
 
 def simulate(directory, name, text):
     directory.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lowercases the d_cosim path, so the logic is linked into the run folder
+    def link(match):
+        alias = directory / "cosim_logic"
+        if not alias.is_symlink():
+            alias.symlink_to(match.group(1))
+        return 'sim_args=["./cosim_logic"]'
+
+    text = re.sub(r'sim_args=\["([^"]+)"\]', link, text)
     (directory / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (directory / f"{name}.log").write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout, flags=re.MULTILINE):
+    failed = re.search(r"^\s*Error|Unable to open input file|mismatched XSPICE/co-simulator",
+                       result.stdout, flags=re.MULTILINE)
+    if result.returncode != 0 or failed:
         raise MeasureError(f"{name}: ngspice failed, see {directory / (name + '.log')}")
 
 

@@ -137,6 +137,19 @@ and x->1 as rising edges, so the counters often advanced twice a cycle.
 The d_cosim wrapper now reads x as 0, which leaves one edge a clock. The
 stand-alone Icarus bench never showed it, because its clock has no x.
 
+2.2 Logic not loaded in the drift bench
+--------------------------------------
+
+The drift bench builds its own decks from the stage bench. When the stage
+bench moved its logic and loads into a shared include, the d_cosim path in
+that include kept $ROOT, which only signoff fills in, and the logic never
+loaded, so every drift sample stopped with "signal never rises". drift.py
+now writes out the includes that use $ROOT. The next CI run from a clean
+clone failed the same way, because ngspice lowercases the d_cosim path and
+the clone's folder had capitals. drift.py now links the logic into each run
+folder under a lowercase name, as signoff does, and fails a run in which
+d_cosim reports a file it cannot open.
+
 3. Simulation time
 ==================
 

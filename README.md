@@ -32,47 +32,53 @@ its cascode nodes is set by a successive-approximation search in logic at
 
 ## 2. Results
 
-The table below gives each row of the specification with its latest figure.
-Every figure is from schematic netlists with estimated wire loads, and names
-the bench and corner that made it. Rows that the specification states on the
-extracted core are held to the schematic until the core is drawn.
+The OTA core is drawn, and its extracted netlist (capacitance only) is
+simulated wherever a bench holds it. The other blocks are simulated from
+their schematics with estimated wire loads between blocks. The table gives
+each row of the specification with its latest figure and the run that made
+it. "CI" is the clean-clone run of `.ci/run`, whose sign-off report holds
+the figure of every row at each corner and mismatch sample.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset after calibration | within 200 uV | 20.7 to 22.0 uV | stage, five corners, schematic |
-| Trim code found | not 0 or 255 | 127 | stage, five corners, schematic |
-| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, schematic |
-| Settling of a 1 V step to 0.1% | at most 90 ns | 22.3 to 33.1 ns | stage, five corners, schematic |
-| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, schematic |
-| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, schematic |
-| Supply power | at most 2 mW | 1.005 mW | stage, typ, schematic |
-| Offset after calibration, mismatch | within 200 uV | -39.2 to +49.1 uV | stage, typ, 10 mismatch samples, schematic |
-| Trim code found, mismatch | not 0 or 255 | 107 to 148 | stage, typ, 10 mismatch samples, schematic |
-| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 0.966 mV | untrimmed, typ, 20 mismatch samples, schematic |
-| Untrimmed offset, code 127, no mismatch | | 0.064 mV | untrimmed, typ, schematic |
-| OTA DC gain | at least 60 dB | 74.4 dB | ota_ac, typ, schematic |
-| Loop phase margin, 200 fF | at least 60 deg | 81.9 deg | loop, typ, schematic |
-| CM loop phase margin, worse load | at least 45 deg | 81.8 deg | cmfb_loop, typ, schematic |
-| Bias start-up | at most 2000 ns | 9.4 ns | bias_startup, typ, schematic |
-| Drift, 27 C calibration to 125 C, no mismatch | within 200 uV (stretch) | 0.67 uV | drift, typ, schematic |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -245 to +194 uV, missed | drift, typ, 10 mismatch samples, schematic |
-| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic |
-| Trim step at the OTA input | 59.5 to 80.5 uV (own) | 70.3 uV | dac_weights, typ, schematic |
-| Worst carry DNL | within 0.33 LSB (own) | -0.002 LSB | dac_weights, typ, schematic |
-| Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, typ, schematic |
-| level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic |
+| Offset after calibration | within 200 uV | 20.3 to 22.5 uV | stage, five corners, extracted core, CI |
+| Trim code found | not 0 or 255 | 127 | stage, five corners, extracted core, CI |
+| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, extracted core, CI |
+| Settling of a 1 V step to 0.1% | at most 90 ns | 22.2 to 33.0 ns | stage, five corners, extracted core, CI |
+| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, extracted core, CI |
+| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, extracted core, CI |
+| Supply power | at most 2 mW | 1.005 mW | stage, typ, extracted core, CI |
+| Offset after calibration, mismatch | within 200 uV | -45.0 to +34.6 uV | stage, typ, 10 mismatch samples, extracted core, CI |
+| Trim code found, mismatch | not 0 or 255 | 102 to 135 | stage, typ, 10 mismatch samples, extracted core, CI |
+| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 0.834 mV | untrimmed, typ, 20 mismatch samples, extracted core, CI |
+| OTA DC gain | at least 60 dB | 73.2 to 74.6 dB | ota_ac, five corners, extracted core, CI (both configurations) |
+| Loop phase margin, 200 fF | at least 60 deg | 82.6 to 84.9 deg | loop, five corners, extracted core, CI |
+| CM loop phase margin, worse load | at least 45 deg | 79.4 to 81.2 deg | cmfb_loop, five corners, extracted core, CI |
+| Bias start-up | at most 2000 ns | 6.5 to 14.9 ns | bias_startup, five corners, schematic, CI |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -98 to +105 uV | drift, typ, 10 mismatch samples, extracted core, signoff sim |
+| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic, CI |
+| Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core, CI |
+| Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core, CI |
+| Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, five corners, extracted core, CI |
+| level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic, CI |
+| LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 12.8 um | layout_rules, GDS of the core, CI |
+| Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the core, CI |
+| Drawn core DRC and LVS | clean | 0 errors, match | signoff run of the core's configuration, CI |
 
-The figure of every row at each corner and mismatch sample is in the
-sign-off report that CI prints (section 5). Rows marked (own) are the
-project's block rows, which are printed and gate nothing.
+Rows marked (own) are the project's rows on blocks and layout. The block
+rows are printed and gate nothing, and the two layout rows gate the stage
+configuration.
+
+The power-up and crossing records are kept in the design notes, section 6.
+Both power-up cases end with done high and the offset within 200 uV at typ,
+slow_cold and fast_hot (powerup, extracted core), and every block row and
+every stage row is met at the crossings (make crossings, extracted core).
 
 Not run yet, and so without a figure: the rows on the real-number model
-(calibrated offset over 1000 draws, agreement with the transistors), the
-rows on the OpenROAD flow of the logic (violations, setup and hold slack),
-every run on a drawn and extracted core, the block runs at the crossings
-of the ranges, and the whole-circuit power-up run. Each stands on
-signoff/pending, as do the two figures that are missed: the stage bench
-run time (section 7) and the drift over mismatch.
+(calibrated offset over 1000 draws, agreement with the transistors) and
+the rows on the OpenROAD flow of the logic (violations, setup and hold
+slack). Each stands on signoff/pending, as does the stage bench run time
+(section 7), which is missed.
 
 ## 3. Operation
 
@@ -166,10 +172,11 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
-`make typ` took 5.2 minutes on one thread on the design machine (stage,
-typ, schematic), against a target of 3 minutes, which is still open. CI
-(`.ci/run` on a clean clone with an empty HOME) took 23.3 minutes on the
-8 cores of the design machine, against a target of 30 minutes.
+`make typ` took 4.9 minutes on one thread on the design machine (stage,
+typ, extracted core, with other runs sharing the machine), against a
+target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
+with an empty HOME) took 25.3 minutes on the 8 cores of the design
+machine, against a target of 30 minutes.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
