@@ -138,7 +138,7 @@ The d_cosim wrapper now reads x as 0, which leaves one edge a clock. The
 stand-alone Icarus bench never showed it, because its clock has no x.
 
 2.2 Logic not loaded in the drift bench
---------------------------------------
+---------------------------------------
 
 The drift bench builds its own decks from the stage bench. When the stage
 bench moved its logic and loads into a shared include, the d_cosim path in
@@ -269,7 +269,7 @@ The extracted core has one kit device a finger, and the kit draws the
 length error of each independently, so the current-factor terms shrink
 by the square root of the finger count (8 to 16). With the drawn core in
 the stage, the row is met: -98 to +105 uV over the ten samples (drift,
-typ, ten mismatch samples, extracted core). Its calibrated offsets were
+typ, ten mismatch samples, extracted core, CI run). Its calibrated offsets were
 -45 to +35 uV and its codes 102 to 135. The schematic figure is kept
 above as the case in which the length errors of all fingers move
 together.

@@ -55,7 +55,7 @@ the figure of every row at each corner and mismatch sample.
 | Loop phase margin, 200 fF | at least 60 deg | 82.6 to 84.9 deg | loop, five corners, extracted core, CI |
 | CM loop phase margin, worse load | at least 45 deg | 79.4 to 81.2 deg | cmfb_loop, five corners, extracted core, CI |
 | Bias start-up | at most 2000 ns | 6.5 to 14.9 ns | bias_startup, five corners, schematic, CI |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -98 to +105 uV | drift, typ, 10 mismatch samples, extracted core, signoff sim |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -98 to +105 uV | drift, typ, 10 mismatch samples, extracted core, CI |
 | AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic, CI |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core, CI |
 | Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core, CI |
@@ -175,7 +175,7 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 `make typ` took 4.9 minutes on one thread on the design machine (stage,
 typ, extracted core, with other runs sharing the machine), against a
 target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
-with an empty HOME) took 25.3 minutes on the 8 cores of the design
+with an empty HOME) took 24.4 minutes on the 8 cores of the design
 machine, against a target of 30 minutes.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
