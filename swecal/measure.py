@@ -151,6 +151,20 @@ def _trim_code(bits, level):
     return sum(1 << index for index, value in enumerate(bits) if value > level)
 
 
+def _code_changes(table, start, level):
+    """Time and new value of each change of the trim code from start on."""
+    changes = []
+    previous = None
+    for row, when in enumerate(table["time"]):
+        if when < start:
+            continue
+        code = _trim_code([table[name][row] for name in TRIM_COLUMNS], level)
+        if code != previous:
+            changes.append((when, code))
+            previous = code
+    return changes
+
+
 def stage(directory):
     columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "power"] + TRIM_COLUMNS
     table = read_table(Path(directory) / "stage.dat", columns)
@@ -199,15 +213,7 @@ def search_trace(directory):
     ready = _first_rise(times, table["ready"], after=reset_release)
     done = _first_rise(times, table["done"], after=reset_release)
 
-    changes = []
-    previous = None
-    for row, when in enumerate(times):
-        if when < reset_release:
-            continue
-        code = _trim_code([table[name][row] for name in TRIM_COLUMNS], level)
-        if code != previous:
-            changes.append((when, code))
-            previous = code
+    changes = _code_changes(table, reset_release, level)
 
     wait = cycles_between(times, table["clk"], ready, changes[1][0]) if len(changes) > 1 else 0
     lines = [
@@ -245,15 +251,8 @@ def powerup(directory):
         raise MeasureError("done is low at the end of the record")
 
     # A search starts where the code steps from the start-up code to the first trial
-    starts = 0
-    previous = None
-    for row, when in enumerate(times):
-        if when < reset_release:
-            continue
-        code = _trim_code([table[name][row] for name in TRIM_COLUMNS], level)
-        if previous == 127 and code == 128:
-            starts += 1
-        previous = code
+    codes = [code for _, code in _code_changes(table, reset_release, level)]
+    starts = sum(1 for before, after in zip(codes, codes[1:]) if (before, after) == (127, 128))
 
     phases = [pair for pair in _amplify_phases(table) if pair[0] > done + 200e-9]
     if len(phases) < 2:
