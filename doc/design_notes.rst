@@ -55,8 +55,15 @@ capacitors, and its operating point is set through 1 Gohm from a buffered
 error filtered at 1e9 s, so that the servo has no gain at any analysed
 frequency. The gain moved by less than 0.2 dB from the figures with the
 ideal source, and the phase margin rose by up to 2.2 degrees under the
-heavier output load of the CMFB capacitors. Runs: ota_ac and loop at every corner,
-schematic (73.2 to 74.6 dB, 82.6 to 85.0 degrees).
+heavier output load of the CMFB capacitors. Runs: ota_ac and loop at
+every corner, schematic (73.2 to 74.6 dB, 82.6 to 85.0 degrees).
+
+The same filter on the servo of cmfb_loop was tried and undone. That
+bench breaks the loop at vbp_load, where the filtered servo left only
+1 Gohm to AC ground, and the reader refused the loop gain at 1 Hz as not
+positive. cmfb_loop keeps its servo live, so the CM gain that it prints at
+1 Hz includes the servo. How much the servo moves the phase margin was not
+measured (cmfb_loop, typ, schematic).
 
 1.6 Operating point with uic in the start-up bench
 --------------------------------------------------
