@@ -175,7 +175,7 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 `make typ` took 4.9 minutes on one thread on the design machine (stage,
 typ, extracted core, with other runs sharing the machine), against a
 target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
-with an empty HOME) took 24.4 minutes on the 8 cores of the design
+with an empty HOME) took 26.0 minutes on the 8 cores of the design
 machine, against a target of 30 minutes.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
