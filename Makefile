@@ -13,12 +13,15 @@ CORNERS  := slow_cold,slow_hot,fast_cold,fast_hot
 RTL      := rtl/swecal_ctrl.sv
 COSIM    := build/rtl/swecal_ctrl_cosim
 TESTBENCH := build/rtl/swecal_ctrl_tb
+RESET_TEST := build/rtl/swecal_ctrl_reset_tb
+MODEL    := model/swecal_stage.sv
+HARNESS  := build/model/swecal_model_tb
 STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc
 RECORDS  := bench/records.toml
 CROSSINGS := x_slow_cold_bcs,x_fast_hot_low,x_slow_hot_bcs,x_fast_hot_wcs
 BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay latch_check sc_switch
 
-.PHONY: typ corners mc test rtl rtl-check cosim stimulus signoff clean powerup crossings
+.PHONY: typ corners mc test rtl rtl-check flow cosim harness stimulus signoff clean powerup crossings
 
 # ---------------------------------------------------------------------------
 # Whole circuit
@@ -58,18 +61,32 @@ crossings: cosim gds
 
 cosim: $(COSIM)
 
+harness: $(HARNESS)
+
+$(HARNESS): $(MODEL) model/swecal_model_tb.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 $(COSIM): rtl/swecal_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-$(TESTBENCH): rtl/tb/swecal_ctrl_tb.sv $(RTL)
+$(TESTBENCH): rtl/tb/swecal_ctrl_tb.sv $(MODEL) $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-rtl: rtl-check
+$(RESET_TEST): rtl/tb/swecal_ctrl_reset_tb.sv $(MODEL) $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
-rtl-check: $(TESTBENCH)
+rtl: rtl-check flow
+
+flow:
+	$(PYTHON) flow/flow.py
+
+rtl-check: $(TESTBENCH) $(RESET_TEST)
 	vvp -n $(TESTBENCH)
+	vvp -n $(RESET_TEST)
 
 # ---------------------------------------------------------------------------
 # Stimulus and tests

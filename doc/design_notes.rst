@@ -208,6 +208,17 @@ kept only while the bias and the common mode start. With it, all ten
 samples at typ ran to the end (stage, typ, ten mismatch samples,
 schematic, offset -39 to +49 uV, codes 107 to 148).
 
+3.4 Start-up bench held to a 1 ns step
+--------------------------------------
+
+The start-up bench gave no step limit, so ngspice took the 1 ns print step
+as its largest time step, and the 14 us record took 3.2 minutes at typ. With
+a 5 ns limit it takes 2.0 minutes, and gives 9.18 ns against 9.21 ns of
+start-up and the same 2.117 V of AVDD at bias_ok (bias_startup, typ,
+schematic, signoff sim). A 20 ns limit took 1.8 minutes at slow_hot and gave
+14.88 ns against 14.86 ns, but moved the final tail current of the ramp copy
+by 0.8%, so 5 ns was kept.
+
 4. Mismatch
 ===========
 
@@ -597,3 +608,32 @@ level shifters and the latch lost their supply. The stimulus now carries the 2 n
 grid of section 3.3 from 6.5 us to 7.0 us as well, and the case runs
 through at every corner tried.
 
+
+7. Logic flow, model and datasheet
+==================================
+
+7.1 Flow work folder wiped before the environment was checked
+-------------------------------------------------------------
+
+The first flow script emptied build/flow before it looked for FLOW_HOME, so
+a run without the flow left the folder empty and nothing to read. The script
+now checks the environment first and deletes afterwards.
+
+7.2 Return values that do not report failures
+---------------------------------------------
+
+OpenSTA's check_setup returns 1 when it finds nothing and 0 when it has
+warnings, so the script judges its redirected report, which is empty when
+the setup is clean. A probe run with one detailed-routing iteration ended
+with 3 violations while make still exited 0, so the script reads the metric
+detailedroute__route__drc_errors, counts the entries of 5_route_drc.rpt as
+well, and fails if the two disagree.
+
+7.3 Core snapped inward
+-----------------------
+
+The core's lower-left corner snaps inward to the rows at (20.16, 22.68) um,
+so a core drawn exactly 100 um wide would fall under the size that the power
+ring needs. It is drawn 110 um wide in a 150 um die. The routed design has
+184 cells, 26 of them flip-flops, at 23% utilisation, and synthesis merged
+the round and cal registers into one that drives both ports.

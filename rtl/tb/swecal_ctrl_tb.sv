@@ -6,16 +6,39 @@
 
 module swecal_ctrl_tb;
 
-    // Stage seen by the search, in LSB at the comparator input. A set trim
-    // bit moves the output down, and round on moves it up by a quarter LSB
-    // against a quarter LSB down with round off.
-    localparam real ROUND_HALF_SHIFT = 0.25;
-    localparam int  CYCLE_LIMIT      = 160;
+    localparam real CLOCK_PERIOD = 100.0;
+    localparam real CLOCK_SKEW   = 50.0;
+    localparam real PHASE_START  = 200.0;
+    localparam real AMPLIFY      = 100.0;
+    localparam real SAMPLE       = 95.0;
+    localparam real GAP          = 2.5;
+    localparam real EARLY        = 1.0;
 
+    localparam int  CYCLE_LIMIT  = 160;
+    localparam int  RUN_LIMIT    = 400;
+    localparam real AVDD         = 3.3;
+    localparam real AVDD_LOW     = 2.0;
+    localparam real VCM          = 1.65;
+    localparam real GAIN_MIN     = 700.0;
+    localparam real LATCH_OFFSET = 15e-3;
+
+    typedef enum {NONE, BIAS_LOSS, RESET} disturbance_t;
+
+    real        avdd = AVDD;
+    real        avss = 0.0;
+    real        dvdd = 1.2;
+    real        vcm  = VCM;
+    real        inp  = VCM;
+    real        inn  = VCM;
+    real        outp;
+    real        outn;
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       phi1 = 1'b0;
+    logic       phi1e = 1'b0;
+    logic       phi2 = 1'b0;
     logic       decision;
-    logic       bias_ok = 1'b0;
+    logic       bias_ok;
     logic [7:0] trim;
     logic       round;
     logic       cal;
@@ -24,125 +47,204 @@ module swecal_ctrl_tb;
     logic       bias_pd;
     logic       done;
 
-    int  code_list[7] = '{1, 64, 127, 128, 129, 200, 254};
-    real offset_lsb;
-    real latch_offset_lsb;
-    int  failures = 0;
-    int  unknown_outputs = 0;
-    int  checks = 0;
+    int failures = 0;
+    int checks   = 0;
 
     swecal_ctrl dut (.*);
 
-    always #50 clk = ~clk;
+    swecal_stage stage (.*);
 
-    function automatic real residual(input logic [7:0] code, input logic round_on);
-        return offset_lsb - (real'(code) - 127.5) + (round_on ? ROUND_HALF_SHIFT : -ROUND_HALF_SHIFT);
-    endfunction
+    // -----------------------------------------------------------------------
+    // Clock and phases
+    // -----------------------------------------------------------------------
 
-    // Comparator with its own offset, deciding at the strobe edge
-    always @(posedge strobe) decision <= (residual(trim, round) > latch_offset_lsb);
-
-    // Unknown outputs at any edge after reset
-    always @(negedge clk) begin
-        if ((^{trim, round, cal, cal_reset, strobe, bias_pd, done}) === 1'bx) begin
-            unknown_outputs++;
-            if (unknown_outputs < 5) $display("unknown output at %0t: %b %b %b %b %b %b %b", $time, trim, round, cal, cal_reset, strobe, bias_pd, done);
+    initial begin
+        #(CLOCK_SKEW);
+        forever begin
+            clk = 1'b1;
+            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
+            #(CLOCK_PERIOD / 2.0);
         end
     end
 
-    // Expected result of the search, by exhaustive reference
-    function automatic int best_code();
-        int code;
-        best_code = 0;
-        for (code = 0; code < 256; code++)
-            if (residual(8'(code), 1'b1) > latch_offset_lsb) best_code = code;
+    initial begin
+        #(PHASE_START);
+        forever begin
+            phi2 = 1'b1;
+            #(AMPLIFY) phi2 = 1'b0;
+            #(GAP) {phi1, phi1e} = 2'b11;
+            #(SAMPLE - EARLY) phi1e = 1'b0;
+            #(EARLY) phi1 = 1'b0;
+            #(GAP);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Reference
+    // -----------------------------------------------------------------------
+
+    // Search result over the model's DAC: the highest code whose residual
+    // with the rounding cell on stays above the decision threshold
+    function automatic int reference_code(input real threshold);
+        reference_code = 0;
+        for (int code = 0; code < 256; code++)
+            if (stage.residual(8'(code), 1'b1) > threshold) reference_code = code;
     endfunction
 
-    task automatic check(input string name, input logic condition);
+    // Offset that puts the residual of code at share LSB, rounding cell on
+    function automatic real offset_for(input int code, input real share);
+        return stage.vos + share * stage.lsb * stage.scale - stage.residual(8'(code), 1'b1);
+    endfunction
+
+    task automatic check(input string name, input bit condition);
         checks++;
         if (!condition) begin
             failures++;
-            $display("FAIL %s: offset %.3f LSB, trim %0d, round %b", name, offset_lsb, trim, round);
+            $display("FAIL %s: vos %.4f mV, latch %.1f mV, trim %0d, round %b, at %0t",
+                     name, stage.vos * 1e3, stage.latch * 1e3, trim, round, $time);
         end
     endtask
 
-    task automatic run_calibration(input real offset, input real latch_offset, input int drop_at);
-        int cycles;
-        int expected;
-        logic dropped;
-        dropped = 1'b0;
-        offset_lsb = offset;
-        latch_offset_lsb = latch_offset;
-        decision = 1'b0;
+    task automatic check_reset_state(input string name);
+        check(name, trim === 8'd127 && round === 1'b1 && cal === 1'b1 && cal_reset === 1'b1
+                    && strobe === 1'b0 && done === 1'b0);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // One calibration
+    // -----------------------------------------------------------------------
+
+    // The latch moves the threshold by -latch / G, with the integration gain
+    // G between GAIN_MIN and a0. A case counts only if the reference code is
+    // the same at both ends of that range.
+    task automatic run_calibration(input real offset, input real latch,
+                                   input disturbance_t disturbance, input int disturb_at);
+        int  cycles;
+        int  expected;
+        int  expected_high_gain;
+        int  final_code;
+        real tolerance;
+        real final_residual;
+        bit  disturbed;
+
+        stage.vos   = offset;
+        stage.latch = latch;
+        expected     = reference_code(-latch / GAIN_MIN);
+        expected_high_gain = reference_code(-latch / stage.a0);
+        check("latch case unambiguous", expected == expected_high_gain);
+        tolerance = 0.5 + ((latch < 0.0) ? -latch : latch) / GAIN_MIN / (stage.lsb * stage.scale);
+
+        // Reset and start
         rst_n = 1'b0;
-        bias_ok = 1'b0;
         repeat (2) @(posedge clk);
         #10 rst_n = 1'b1;
-        cycles = 0;
-
         @(posedge clk);
-        #1;
-        check("bias released after reset", bias_pd === 1'b0);
-        repeat (3) @(posedge clk);
-        #20 bias_ok = 1'b1;
+        #1 check("bias released after reset", bias_pd === 1'b0);
+        cycles = 1;
+        disturbed = 1'b0;
 
-        while (!done && cycles < 400) begin
+        while (done !== 1'b1 && cycles < RUN_LIMIT) begin
             @(posedge clk);
-            cycles++;
-            check("calibration mode held", done || (cal === 1'b1 && round === 1'b1));
-            if (cycles == drop_at && !dropped) begin
-                dropped = 1'b1;
-                #20 bias_ok = 1'b0;
+            #1 cycles++;
+            check("calibration mode held", done === 1'b1 || (cal === 1'b1 && round === 1'b1));
+
+            if (cycles == disturb_at && disturbance == BIAS_LOSS && !disturbed) begin
+                disturbed = 1'b1;
+                avdd = AVDD_LOW;
+                #1 check("bias_ok low at once with AVDD down", bias_ok === 1'b0);
                 repeat (3) @(posedge clk);
-                #1;
-                check("search restarted on bias loss", trim === 8'd127 && cal === 1'b1);
-                #20 bias_ok = 1'b1;
+                #1 check_reset_state("search restarted on bias loss");
+                avdd = AVDD;
+                @(posedge bias_ok);
+                cycles = 0;
+            end
+
+            if (cycles == disturb_at && disturbance == RESET && !disturbed) begin
+                disturbed = 1'b1;
+                #22 rst_n = 1'b0;
+                #1 check_reset_state("reset state at once");
+                check("bias power-down in reset", bias_pd === 1'b1);
+                #1 check("bias_ok low in reset", bias_ok === 1'b0);
+                repeat (2) @(posedge clk);
+                #10 rst_n = 1'b1;
                 cycles = 0;
             end
         end
 
-        expected = best_code();
-        #1;
         check("search finished", done === 1'b1);
-        check("cycle count", cycles + 4 <= CYCLE_LIMIT);
-        check("code", trim == 8'(expected));
+        check("cycle count", cycles <= CYCLE_LIMIT);
+        final_code = trim;
+        check("code", final_code == expected);
         check("round off and cal low", round === 1'b0 && cal === 1'b0 && cal_reset === 1'b0);
+
+        final_residual = stage.residual(trim, round) / (stage.lsb * stage.scale);
         if (expected > 0 && expected < 255)
-            check("residual within half an LSB", residual(trim, 1'b0) - latch_offset_lsb > -0.5 - 1e-9
-                                                  && residual(trim, 1'b0) - latch_offset_lsb <= 0.5 + 1e-9);
+            check("residual within half an LSB", final_residual > -tolerance && final_residual <= tolerance);
+
+        repeat (5) @(posedge clk);
+        #1 check("code held after done", done === 1'b1 && trim === 8'(final_code) && strobe === 1'b0);
     endtask
+
+    // -----------------------------------------------------------------------
+    // Cases
+    // -----------------------------------------------------------------------
+
+    int  code_list [7] = '{1, 64, 127, 128, 129, 200, 254};
+    int  latch_code_list [2] = '{90, 170};
 
     initial begin
         real offset;
         int  code;
 
-        // Reset asserted before the first clock
+        // Reset before the first clock
         #1 rst_n = 1'b0;
-        #1;
-        check("reset code", trim === 8'd127 && round === 1'b1 && bias_pd === 1'b1 && done === 1'b0);
+        #1 check_reset_state("reset state before the first clock");
+        check("bias power-down before the first clock", bias_pd === 1'b1);
 
         // Whole range, both signs
-        for (offset = -130.0; offset <= 130.0; offset += 3.7)
-            run_calibration(offset, 0.0, 0);
+        for (offset = -9.6e-3; offset <= 9.6e-3; offset += 0.263e-3)
+            run_calibration(offset, 0.0, NONE, 0);
 
-        // Just either side of a code
+        // Residual 0.3 LSB either side of a code
         foreach (code_list[index]) begin
             code = code_list[index];
-            run_calibration(real'(code) - 127.75 + 0.3, 0.0, 0);
-            run_calibration(real'(code) - 127.75 - 0.3, 0.0, 0);
+            offset = offset_for(code, 0.3);
+            stage.vos = offset;
+            check("reference above a code", reference_code(0.0) == code);
+            run_calibration(offset, 0.0, NONE, 0);
+            offset = offset_for(code, -0.3);
+            stage.vos = offset;
+            check("reference below a code", reference_code(0.0) == code - 1);
+            run_calibration(offset, 0.0, NONE, 0);
         end
 
-        // Comparator offset of both signs
-        run_calibration(12.4, 0.2, 0);
-        run_calibration(-40.1, -0.2, 0);
+        // Latch offset of both signs, each moving the result by one code
+        foreach (latch_code_list[index]) begin
+            code = latch_code_list[index];
+            offset = offset_for(code, -0.02);
+            stage.vos = offset;
+            check("positive latch offset keeps the bit",
+                  reference_code(-LATCH_OFFSET / GAIN_MIN) == code);
+            run_calibration(offset, LATCH_OFFSET, NONE, 0);
+            offset = offset_for(code, 0.02);
+            stage.vos = offset;
+            check("negative latch offset clears the bit",
+                  reference_code(LATCH_OFFSET / GAIN_MIN) == code - 1);
+            run_calibration(offset, -LATCH_OFFSET, NONE, 0);
+        end
 
-        // Bias lost mid-search, and just after the start-up count
-        run_calibration(5.2, 0.0, 57);
-        run_calibration(-77.6, 0.0, 33);
+        // AVDD below the bias flag in the wait, as the search starts, and mid-search
+        run_calibration(-3.1e-3, 0.0, BIAS_LOSS, 30);
+        run_calibration(5.2e-3, 0.0, BIAS_LOSS, 46);
+        run_calibration(1.7e-3, 0.0, BIAS_LOSS, 67);
+        run_calibration(-7.6e-3, 0.0, BIAS_LOSS, 118);
+
+        // Reset mid-search and in the last bit
+        run_calibration(2.9e-3, 0.0, RESET, 70);
+        run_calibration(-0.4e-3, 0.0, RESET, 121);
 
         $display("%0d checks", checks);
         $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 

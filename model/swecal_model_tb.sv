@@ -1,0 +1,458 @@
+// ---------------------------------------------------------------------------
+// swecal_model_tb.sv  Harness of the stage model and trim logic
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module swecal_model_tb;
+
+    // Timing in ns
+    localparam real CLOCK_PERIOD  = 100.0;
+    localparam real CLOCK_SKEW    = 50.0;
+    localparam real PHASE_START   = 200.0;
+    localparam real AMPLIFY       = 100.0;
+    localparam real LONG_AMPLIFY  = 1000.0;
+    localparam real SAMPLE        = 95.0;
+    localparam real GAP           = 2.5;
+    localparam real EARLY         = 1.0;
+    localparam real SAMPLE_BEFORE = 2.0;
+    localparam real DISCARD_AFTER = 200.0;
+
+    localparam int  CYCLE_LIMIT   = 160;
+    localparam int  START_LIMIT   = 200;
+    localparam real AVDD          = 3.3;
+    localparam real DVDD          = 1.2;
+    localparam real VCM           = 1.65;
+    localparam real STAGE_GAIN    = 2.0;
+
+    // -----------------------------------------------------------------------
+    // Stage and logic
+    // -----------------------------------------------------------------------
+
+    real        avdd = AVDD;
+    real        avss = 0.0;
+    real        dvdd = DVDD;
+    real        vcm  = VCM;
+    real        inp  = VCM;
+    real        inn  = VCM;
+    real        outp;
+    real        outn;
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       phi1 = 1'b0;
+    logic       phi1e = 1'b0;
+    logic       phi2 = 1'b0;
+    logic       decision;
+    logic       bias_ok;
+    logic [7:0] trim;
+    logic       round;
+    logic       cal;
+    logic       cal_reset;
+    logic       strobe;
+    logic       bias_pd;
+    logic       done;
+
+    // The harness takes over the trim inputs for the held-code measures
+    logic       held = 1'b0;
+    logic [7:0] held_code = 8'd127;
+    logic       held_round = 1'b1;
+    logic       long_amplify = 1'b0;
+
+    swecal_ctrl ctrl (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .decision  (decision),
+        .bias_ok   (bias_ok),
+        .trim      (trim),
+        .round     (round),
+        .cal       (cal),
+        .cal_reset (cal_reset),
+        .strobe    (strobe),
+        .bias_pd   (bias_pd),
+        .done      (done)
+    );
+
+    swecal_stage stage (
+        .avdd      (avdd),
+        .avss      (avss),
+        .dvdd      (dvdd),
+        .inp       (inp),
+        .inn       (inn),
+        .outp      (outp),
+        .outn      (outn),
+        .vcm       (vcm),
+        .phi1      (phi1),
+        .phi1e     (phi1e),
+        .phi2      (phi2),
+        .trim      (held ? held_code  : trim),
+        .round     (held ? held_round : round),
+        .cal       (held ? 1'b0 : cal),
+        .cal_reset (held ? 1'b0 : cal_reset),
+        .strobe    (held ? 1'b0 : strobe),
+        .bias_pd   (held ? 1'b0 : bias_pd),
+        .decision  (decision),
+        .bias_ok   (bias_ok)
+    );
+
+    // -----------------------------------------------------------------------
+    // Clock and phases
+    // -----------------------------------------------------------------------
+
+    initial begin
+        #(CLOCK_SKEW);
+        forever begin
+            clk = 1'b1;
+            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
+            #(CLOCK_PERIOD / 2.0);
+        end
+    end
+
+    initial begin
+        #(PHASE_START);
+        forever begin
+            phi2 = 1'b1;
+            #(long_amplify ? LONG_AMPLIFY : AMPLIFY) phi2 = 1'b0;
+            #(GAP) {phi1, phi1e} = 2'b11;
+            #(SAMPLE - EARLY) phi1e = 1'b0;
+            #(EARLY) phi1 = 1'b0;
+            #(GAP);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Files
+    // -----------------------------------------------------------------------
+
+    string required [] = '{"a0", "gm", "c_cal", "c_refresh", "c_amp", "i_tail", "beta",
+                           "ugf_loop", "gain_ideal", "t0", "lsb", "w0", "w1", "w2", "w3",
+                           "w4", "w5", "w6", "w7", "round_lsb", "bias_avdd", "bias_delay"};
+
+    task automatic fail(input string message);
+        $display("error: %s", message);
+        $fatal(1);
+    endtask
+
+    function automatic bit is_comment(input string line);
+        for (int index = 0; index < line.len(); index++) begin
+            if (line[index] == "#") return 1'b1;
+            if (line[index] != " " && line[index] != "\t") return 1'b0;
+        end
+        return 1'b0;
+    endfunction
+
+    function automatic bit is_blank(input string line);
+        string word;
+        return $sscanf(line, "%s", word) != 1;
+    endfunction
+
+    task automatic read_number(input string word, output real value, output bit ok);
+        string rest;
+        ok = ($sscanf(word, "%f%s", value, rest) == 1);
+    endtask
+
+    string given [$];
+
+    function automatic bit is_given(input string name);
+        foreach (given[index]) if (given[index] == name) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    task automatic read_params(input string path);
+        int    file;
+        int    line_number;
+        int    count;
+        string line;
+        string name;
+        string first;
+        string second;
+        string extra;
+        real   value;
+        real   ve;
+        bit    first_ok;
+        bit    second_ok;
+
+        file = $fopen(path, "r");
+        if (file == 0) fail($sformatf("cannot read the params file %s", path));
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            if (is_blank(line) || is_comment(line)) continue;
+            count = $sscanf(line, "%s %s %s %s", name, first, second, extra);
+            read_number(first, value, first_ok);
+            read_number(second, ve, second_ok);
+            if (name == "curve") begin
+                if (count != 3 || !first_ok || !second_ok)
+                    fail($sformatf("%s line %0d: a curve line needs vout and ve", path, line_number));
+                if (!stage.add_curve_point(value, ve))
+                    fail($sformatf("%s line %0d: too many curve points", path, line_number));
+                continue;
+            end
+            if (count != 2 || !first_ok)
+                fail($sformatf("%s line %0d: expected a name and one value", path, line_number));
+            if (is_given(name))
+                fail($sformatf("%s line %0d: %s given twice", path, line_number, name));
+            if (!stage.set_parameter(name, value))
+                fail($sformatf("%s line %0d: unknown parameter %s", path, line_number, name));
+            given.push_back(name);
+        end
+        $fclose(file);
+
+        foreach (required[index])
+            if (!is_given(required[index]))
+                fail($sformatf("%s: no value for %s", path, required[index]));
+        check_params(path);
+    endtask
+
+    task automatic check_params(input string path);
+        if (stage.a0 <= 0.0 || stage.gm <= 0.0 || stage.c_cal <= 0.0 || stage.c_refresh < 0.0
+            || stage.c_amp <= 0.0 || stage.i_tail <= 0.0 || stage.ugf_loop <= 0.0
+            || stage.lsb <= 0.0 || stage.bias_delay < 0.0)
+            fail($sformatf("%s: a0, gm, c_cal, c_amp, i_tail, ugf_loop and lsb must be positive, %s",
+                           path, "and c_refresh and bias_delay not negative"));
+        if (stage.beta <= 0.0 || stage.beta > 1.0)
+            fail($sformatf("%s: beta must lie in (0, 1]", path));
+        if (stage.curve_points == 0) return;
+
+        if (stage.curve_points < 9)
+            fail($sformatf("%s: the curve has %0d points, at least 9 are needed", path, stage.curve_points));
+        for (int point = 1; point < stage.curve_points; point++)
+            if (stage.curve_vout[point] <= stage.curve_vout[point - 1]
+                || stage.curve_ve[point] <= stage.curve_ve[point - 1])
+                fail($sformatf("%s: curve point %0d does not ascend in vout and ve", path, point + 1));
+        if (stage.curve_vout[0] > -1.2 || stage.curve_vout[stage.curve_points - 1] < 1.2)
+            fail($sformatf("%s: the curve does not span -1.2 to +1.2 V", path));
+    endtask
+
+    // One draw: index vos scale w0 ... w7 round latch
+    int  draw_index [$];
+    real draw_value [$];
+
+    localparam int DRAW_VALUES = 12;
+
+    task automatic read_draws(input string path);
+        int    file;
+        int    line_number;
+        int    count;
+        int    index;
+        string line;
+        string extra;
+        real   column [DRAW_VALUES];
+
+        file = $fopen(path, "r");
+        if (file == 0) fail($sformatf("cannot read the draws file %s", path));
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            if (is_blank(line) || is_comment(line)) continue;
+            count = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %s", index,
+                            column[0], column[1], column[2], column[3], column[4], column[5],
+                            column[6], column[7], column[8], column[9], column[10], column[11], extra);
+            if (count != DRAW_VALUES + 1)
+                fail($sformatf("%s line %0d: expected 13 numbers", path, line_number));
+            draw_index.push_back(index);
+            foreach (column[value]) draw_value.push_back(column[value]);
+        end
+        $fclose(file);
+        if (draw_index.size() == 0) fail($sformatf("%s holds no draw", path));
+    endtask
+
+    real input_value [$];
+
+    task automatic read_inputs(input string path);
+        int    file;
+        int    line_number;
+        string line;
+        int    count;
+        string word;
+        string extra;
+        real   value;
+        bit    ok;
+
+        file = $fopen(path, "r");
+        if (file == 0) fail($sformatf("cannot read the inputs file %s", path));
+        line_number = 0;
+        while ($fgets(line, file) > 0) begin
+            line_number++;
+            if (is_blank(line) || is_comment(line)) continue;
+            count = $sscanf(line, "%s %s", word, extra);
+            read_number(word, value, ok);
+            if (count != 1 || !ok)
+                fail($sformatf("%s line %0d: expected one input voltage", path, line_number));
+            input_value.push_back(value);
+        end
+        $fclose(file);
+        if (input_value.size() == 0) fail($sformatf("%s holds no input", path));
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Measures
+    // -----------------------------------------------------------------------
+
+    // Differential output near the end of an amplify phase that has just begun
+    task automatic phase_end(output real value);
+        #((long_amplify ? LONG_AMPLIFY : AMPLIFY) - SAMPLE_BEFORE);
+        value = outp - outn;
+    endtask
+
+    // Zero-input offset at the stage input, over the first two conversions
+    // that begin DISCARD_AFTER or later after the mode change
+    task automatic stage_offset(input realtime since, output real offset);
+        real first;
+        real second;
+        do @(posedge phi2); while ($realtime - since < DISCARD_AFTER);
+        phase_end(first);
+        @(posedge phi2);
+        phase_end(second);
+        offset = 0.5 * (first + second) / STAGE_GAIN;
+    endtask
+
+    task automatic start_bias(output bit ready);
+        int cycles;
+        cycles = 0;
+        while (bias_ok !== 1'b1 && cycles < START_LIMIT) begin
+            @(posedge clk);
+            cycles++;
+        end
+        ready = (bias_ok === 1'b1);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Search mode
+    // -----------------------------------------------------------------------
+
+    task automatic run_draws(input string out_path);
+        int      out;
+        int      failed;
+        int      cycles;
+        int      code;
+        bit      ready;
+        realtime done_time;
+        real     trimmed;
+        real     untrimmed;
+
+        out = $fopen(out_path, "w");
+        if (out == 0) fail($sformatf("cannot write %s", out_path));
+        failed = 0;
+
+        foreach (draw_index[draw]) begin
+            stage.vos   = draw_value[draw * DRAW_VALUES];
+            stage.scale = draw_value[draw * DRAW_VALUES + 1];
+            for (int bit_index = 0; bit_index < 8; bit_index++)
+                stage.weight[bit_index] = draw_value[draw * DRAW_VALUES + 2 + bit_index];
+            stage.round_lsb = draw_value[draw * DRAW_VALUES + 10];
+            stage.latch     = draw_value[draw * DRAW_VALUES + 11];
+
+            held = 1'b0;
+            @(negedge clk) rst_n = 1'b0;
+            repeat (2) @(negedge clk);
+            rst_n = 1'b1;
+
+            start_bias(ready);
+            if (!ready) begin
+                failed++;
+                $display("error: draw %0d: bias_ok not high within %0d cycles of reset release",
+                         draw_index[draw], START_LIMIT);
+                continue;
+            end
+            cycles = 0;
+            while (done !== 1'b1 && cycles < CYCLE_LIMIT) begin
+                @(posedge clk);
+                #1 cycles++;
+            end
+            if (done !== 1'b1) begin
+                failed++;
+                $display("error: draw %0d: done not high within %0d cycles of bias_ok",
+                         draw_index[draw], CYCLE_LIMIT);
+                continue;
+            end
+            done_time = $realtime;
+            code = trim;
+            stage_offset(done_time, trimmed);
+
+            @(negedge phi2);
+            held_code  = 8'd127;
+            held_round = 1'b1;
+            held       = 1'b1;
+            stage_offset($realtime, untrimmed);
+
+            $fdisplay(out, "%0d %0d %.3f %.3f", draw_index[draw], code, untrimmed * 1e6, trimmed * 1e6);
+        end
+        $fclose(out);
+
+        $display("draws = %0d", draw_index.size());
+        $display("failed_draws = %0d", failed);
+        if (failed > 0) fail($sformatf("%0d of %0d draws did not finish", failed, draw_index.size()));
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Held-code mode
+    // -----------------------------------------------------------------------
+
+    task automatic run_inputs(input string out_path, input int code, input int round_on);
+        int  out;
+        bit  ready;
+        real settled;
+
+        out = $fopen(out_path, "w");
+        if (out == 0) fail($sformatf("cannot write %s", out_path));
+
+        held_code  = 8'(code);
+        held_round = round_on[0];
+        held       = 1'b1;
+        start_bias(ready);
+        if (!ready) fail("bias_ok did not rise with the code held");
+
+        foreach (input_value[index]) begin
+            @(negedge phi2);
+            inp = vcm - 0.5 * input_value[index];
+            inn = vcm + 0.5 * input_value[index];
+            @(negedge phi2);
+            inp = vcm + 0.5 * input_value[index];
+            inn = vcm - 0.5 * input_value[index];
+            long_amplify = 1'b1;
+            @(posedge phi2);
+            phase_end(settled);
+            @(negedge phi2) long_amplify = 1'b0;
+            $fdisplay(out, "%.6g %0d %.9f", input_value[index], code, settled);
+        end
+        $fclose(out);
+        $display("inputs = %0d", input_value.size());
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Run
+    // -----------------------------------------------------------------------
+
+    initial begin
+        string params_path;
+        string draws_path;
+        string inputs_path;
+        string out_path;
+        int    code;
+        int    round_on;
+        bit    search;
+        bit    hold;
+
+        if (!$value$plusargs("params=%s", params_path)) fail("no +params=PARAMS given");
+        if (!$value$plusargs("out=%s", out_path)) fail("no +out=OUT given");
+        search = $value$plusargs("draws=%s", draws_path);
+        hold   = $value$plusargs("inputs=%s", inputs_path);
+        if (search == hold) fail("give exactly one of +draws=DRAWS and +inputs=INPUTS");
+
+        read_params(params_path);
+
+        if (search) begin
+            read_draws(draws_path);
+            run_draws(out_path);
+        end else begin
+            if (!$value$plusargs("code=%d", code) || code < 0 || code > 255)
+                fail("held-code mode needs +code=0 to 255");
+            if (!$value$plusargs("round=%d", round_on) || round_on < 0 || round_on > 1)
+                fail("held-code mode needs +round=0 or 1");
+            read_inputs(inputs_path);
+            run_inputs(out_path, code, round_on);
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,150 @@
+// ---------------------------------------------------------------------------
+// swecal_ctrl_reset_tb.sv  Unknown-output test of the trim logic reset
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module swecal_ctrl_reset_tb;
+
+    localparam real CLOCK_PERIOD = 100.0;
+    localparam real CLOCK_SKEW   = 50.0;
+    localparam real PHASE_START  = 200.0;
+    localparam real AMPLIFY      = 100.0;
+    localparam real SAMPLE       = 95.0;
+    localparam real GAP          = 2.5;
+    localparam real EARLY        = 1.0;
+    localparam int  RUN_LIMIT    = 400;
+    localparam int  REPORT_LIMIT = 5;
+
+    real        avdd = 3.3;
+    real        avss = 0.0;
+    real        dvdd = 1.2;
+    real        vcm  = 1.65;
+    real        inp  = 1.65;
+    real        inn  = 1.65;
+    real        outp;
+    real        outn;
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       phi1 = 1'b0;
+    logic       phi1e = 1'b0;
+    logic       phi2 = 1'b0;
+    logic       decision;
+    logic       bias_ok;
+    logic [7:0] trim;
+    logic       round;
+    logic       cal;
+    logic       cal_reset;
+    logic       strobe;
+    logic       bias_pd;
+    logic       done;
+
+    logic       reset_seen = 1'b0;
+    int         unknown_outputs = 0;
+
+    // Inputs unknown until reset is released, as at power-up
+    swecal_ctrl dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .decision  ((rst_n === 1'b1) ? decision : 1'bx),
+        .bias_ok   ((rst_n === 1'b1) ? bias_ok  : 1'bx),
+        .trim      (trim),
+        .round     (round),
+        .cal       (cal),
+        .cal_reset (cal_reset),
+        .strobe    (strobe),
+        .bias_pd   (bias_pd),
+        .done      (done)
+    );
+
+    swecal_stage stage (.*);
+
+    initial begin
+        #(CLOCK_SKEW);
+        forever begin
+            clk = 1'b1;
+            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
+            #(CLOCK_PERIOD / 2.0);
+        end
+    end
+
+    initial begin
+        #(PHASE_START);
+        forever begin
+            phi2 = 1'b1;
+            #(AMPLIFY) phi2 = 1'b0;
+            #(GAP) {phi1, phi1e} = 2'b11;
+            #(SAMPLE - EARLY) phi1e = 1'b0;
+            #(EARLY) phi1 = 1'b0;
+            #(GAP);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Checks
+    // -----------------------------------------------------------------------
+
+    // The reduction gives x for any x or z bit. $isunknown is not used,
+    // because Icarus takes its result as true in an if whatever its value.
+    task automatic sample_outputs(input string where);
+        if ((^{trim, round, cal, cal_reset, strobe, bias_pd, done}) === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs <= REPORT_LIMIT)
+                $display("unknown output %s at %0t: trim %b round %b cal %b cal_reset %b",
+                         where, $time, trim, round, cal, cal_reset);
+                $display("    strobe %b bias_pd %b done %b", strobe, bias_pd, done);
+        end
+    endtask
+
+    always @(clk) if (reset_seen) sample_outputs("at a clock edge");
+
+    task automatic assert_reset();
+        rst_n = 1'b0;
+        reset_seen = 1'b1;
+        #1 sample_outputs("right after reset");
+    endtask
+
+    task automatic wait_done();
+        int cycles;
+        cycles = 0;
+        while (done !== 1'b1 && cycles < RUN_LIMIT) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+        if (done !== 1'b1) $fatal(1, "error: the search did not finish, so the reset test is incomplete");
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Sequence
+    // -----------------------------------------------------------------------
+
+    initial begin
+        stage.vos = 1.3e-3;
+
+        // Power-up: rst_n and the inputs unknown, then reset before the first clock
+        #5 assert_reset();
+        repeat (3) @(posedge clk);
+        #10 rst_n = 1'b1;
+        wait_done();
+
+        // Reset after done, then between clock edges mid-search
+        @(posedge clk) #10 assert_reset();
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1'b1;
+        repeat (70) @(posedge clk);
+        #23 assert_reset();
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1'b1;
+        wait_done();
+
+        // Reset on a clock edge, then held through several edges
+        @(posedge clk) assert_reset();
+        repeat (4) @(posedge clk);
+        #10 rst_n = 1'b1;
+        repeat (20) @(posedge clk);
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
