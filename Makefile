@@ -16,12 +16,13 @@ TESTBENCH := build/rtl/swecal_ctrl_tb
 RESET_TEST := build/rtl/swecal_ctrl_reset_tb
 MODEL    := model/swecal_stage.sv
 HARNESS  := build/model/swecal_model_tb
-STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc
+STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
 RECORDS  := bench/records.toml
 CROSSINGS := x_slow_cold_bcs,x_fast_hot_low,x_slow_hot_bcs,x_fast_hot_wcs
 BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay latch_check sc_switch
 
 .PHONY: typ corners mc test rtl rtl-check flow cosim harness stimulus signoff clean powerup crossings
+.PHONY: model linearity datasheet
 
 # ---------------------------------------------------------------------------
 # Whole circuit
@@ -36,12 +37,25 @@ corners: cosim gds
 mc: cosim gds
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
 
-signoff: cosim gds
+signoff: cosim gds harness
 	$(SIGNOFF) run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+
+ALL_CORNERS := typ,$(CORNERS)
+
+model: cosim gds harness
+	$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) --samples 0 -j $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
+
+linearity: cosim gds harness
+	$(SIGNOFF) sim $(RECORDS) linearity --corner typ --samples 0 --out build/linearity
+	cp build/linearity/spec/linearity/typ/linearity.csv doc/linearity.csv
 
 powerup: cosim gds
 	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 --samples 0 -j 2 --out build/powerup
@@ -96,6 +110,7 @@ stimulus:
 	$(PYTHON) bench/phases.py stage > bench/stage_stimulus.inc
 	$(PYTHON) bench/phases.py untrimmed > bench/untrimmed_stimulus.inc
 	$(PYTHON) bench/phases.py powerup > bench/powerup_stimulus.inc
+	$(PYTHON) bench/phases.py held > bench/held_stimulus.inc
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -129,3 +144,10 @@ layout: gds
 layout-png: $(GDS)
 	$(PYTHON) layout/plot_layout.py $(GDS) doc/ota_core_layout.png
 
+# ---------------------------------------------------------------------------
+# Datasheet, from the last sign-off run
+# ---------------------------------------------------------------------------
+
+datasheet:
+	$(PYTHON) -m swecal.plots --signoff build/signoff/swecal --linearity doc/linearity.csv --out doc
+	$(PYTHON) -m swecal.datasheet

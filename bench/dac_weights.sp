@@ -145,6 +145,7 @@ echo "info carry dnl 32 $&d1, 64 $&d2, 96 $&d3, 128 $&d4, 160 $&d5, 192 $&d6, 22
 
 if valid = 1
   echo "lsb_uv = $&lsb_uv"
+  echo "t0_uv = $t0"
   echo "dnl_lsb = $&dnl"
   echo "round_lsb = $&rshift"
   echo "bit_0_lsb = $&w0"

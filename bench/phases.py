@@ -42,6 +42,18 @@ SCHEDULES = {
                           (10.5e-6, 12.0e-6, 2e-9)],
         "phase_supply": "avdd_src",
     },
+    # The two conversions start at 2.0 us, when the output common mode is
+    # within about 50 mV of its final value. Started at 1.2 us, they gave a
+    # settled output 55 uV above that of a run started at 3.2 us (typ).
+    "held": {
+        "reset_release": None,
+        "first_period": 1.8e-6,
+        "periods": 2,
+        "stretch": 1.0e-6,
+        "inputs": [(1.85e-6, -1), (2.05e-6, 1)],
+        "input_scale": "vin",
+        "clock": False,
+    },
 }
 
 
@@ -94,19 +106,23 @@ def stimulus(bench):
         else:
             text.append(format_pwl(name, [name], ramp_points(edges, 1), "vdd", 50))
 
-    clock_edges = []
-    when = CLOCK_SKEW
-    while when < end + 10e-9:
-        clock_edges += [(when, 1), (when + CLOCK / 2, 0)]
-        when += CLOCK
-    text.append(format_pwl("clk", ["clk"], ramp_points(clock_edges, 1), "dvdd", 50))
+    # A bench without logic gets no clock, whose edges would only add breakpoints
+    if schedule.get("clock", True):
+        clock_edges = []
+        when = CLOCK_SKEW
+        while when < end + 10e-9:
+            clock_edges += [(when, 1), (when + CLOCK / 2, 0)]
+            when += CLOCK
+        text.append(format_pwl("clk", ["clk"], ramp_points(clock_edges, 1), "dvdd", 50))
 
-    # A bench with no release time drives rst_n itself
+    # A bench with no release time drives rst_n itself or has no logic
     if schedule["reset_release"] is not None:
         reset = [(schedule["reset_release"], 1)]
         text.append(format_pwl("rstn", ["rstn"], ramp_points(reset, 1), "dvdd", 50))
 
-    steps = [(when, value) for when, value in schedule["inputs"]]
+    # Input levels in units of a deck parameter where the schedule names one
+    scale = schedule.get("input_scale")
+    steps = [(when, f"{{{scale}*{value}}}" if scale else value) for when, value in schedule["inputs"]]
     pairs = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in ramp_points(steps, 1)) if steps else "0 0"
     text.append(f"vdiff_in vin_diff 0 pwl({pairs})\n")
 

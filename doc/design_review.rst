@@ -30,14 +30,16 @@ the design notes, section 6. Case P1 came from a second reading of the plan.
      - high
      - Binary DAC kept, unit sigma of 0.7% or less, units wider than 0.3 um
      - dac_weights prints every bit weight and dnl_lsb at every corner. The
-       model's draw of each unit error is pending with the model
+       model bench draws each unit's error in its 1000 draws at every corner
+       (offset_trimmed_model)
    * - R2
      - Unit current mirrored from the constant-gm bias makes the step 118 to
        124 uV at fast_hot
      - high
      - Reference made by a replica of the input pair with 50 mV across its
        inputs from an rppd divider of vcm, so the step follows gm1
-     - dac_weights lsb_uv at every corner
+     - dac_weights lsb_uv at every corner, and the model bench, which takes
+       the step at each corner and draws the replica's offset
    * - R3
      - Pair in triode at slow_hot for a tail drain above 0.46 V
      - high
@@ -49,14 +51,15 @@ the design notes, section 6. Case P1 came from a second reading of the plan.
      - high
      - 127 with rounding on is the start-up code only, and the search loads
        1000 0000
-     - swecal_ctrl_tb over the whole range of both signs, and the trim code
-       sequence in the stage log
+     - The logic bench around the stage model over the whole range of both
+       signs, and the trim code sequence in the stage log
    * - R5
      - AVDD ramping with rst_n high lets every decision be taken unbiased
      - high
      - bias_ok through a level_down, search held until it has been high for
        the start-up count and restarted when it falls
-     - swecal_ctrl_tb drops bias_ok mid-search, and the stage bench waits on
+     - The logic bench drops AVDD in the stage model below the bias flag's
+       level mid-search, and the stage bench waits on
        bias_ok. The power-up run of the whole circuit (powerup, typ,
        extracted core) ramps AVDD over 10 us, and in its second case dips
        AVDD mid-search, which restarts the search
@@ -75,7 +78,8 @@ the design notes, section 6. Case P1 came from a second reading of the plan.
      - A reversed rounding cell passes every corner run
      - medium
      - Rounding cell in the sign list, its signed shift measured
-     - dac_weights round_lsb, and swecal_ctrl_tb at +/-0.3 LSB around codes
+     - dac_weights round_lsb, the logic bench at +/-0.3 LSB around codes,
+       and the model bench, which takes the measured shift
    * - R9
      - level_up at ss, -40 C, DVDD 1.08 V, AVDD 3.6 V never simulated
      - medium

@@ -125,7 +125,8 @@ module swecal_model_tb;
 
     string required [] = '{"a0", "gm", "c_cal", "c_refresh", "c_amp", "i_tail", "beta",
                            "ugf_loop", "gain_ideal", "t0", "lsb", "w0", "w1", "w2", "w3",
-                           "w4", "w5", "w6", "w7", "round_lsb", "bias_avdd", "bias_delay"};
+                           "w4", "w5", "w6", "w7", "round_lsb", "bias_avdd", "bias_delay",
+                           "decision_noise"};
 
     task automatic fail(input string message);
         $display("error: %s", message);
@@ -335,12 +336,13 @@ module swecal_model_tb;
         failed = 0;
 
         foreach (draw_index[draw]) begin
-            stage.vos   = draw_value[draw * DRAW_VALUES];
-            stage.scale = draw_value[draw * DRAW_VALUES + 1];
+            stage.vos        = draw_value[draw * DRAW_VALUES];
+            stage.scale      = draw_value[draw * DRAW_VALUES + 1];
             for (int bit_index = 0; bit_index < 8; bit_index++)
                 stage.weight[bit_index] = draw_value[draw * DRAW_VALUES + 2 + bit_index];
-            stage.round_lsb = draw_value[draw * DRAW_VALUES + 10];
-            stage.latch     = draw_value[draw * DRAW_VALUES + 11];
+            stage.round_lsb  = draw_value[draw * DRAW_VALUES + 10];
+            stage.latch      = draw_value[draw * DRAW_VALUES + 11];
+            stage.noise_seed = draw_index[draw] + 1;
 
             held = 1'b0;
             @(negedge clk) rst_n = 1'b0;

@@ -48,8 +48,18 @@ module swecal_stage (
     real lsb        = 70e-6;
     real weight [8] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0};
     real round_lsb  = 0.5;
+
+    // Fitted weights, which t0 holds at code 0 with round off
+    real weight_nominal [8] = '{1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0};
+    real round_nominal      = 0.5;
     real bias_avdd  = 2.3;
     real bias_delay = 1e-6;
+
+    // Input-referred noise of one decision over its integration window, and
+    // the seed of its draws
+    real    decision_noise = 0.0;
+    integer noise_seed     = 1;
+    real    noise_now      = 0.0;
 
     // DC transfer of the OTA, empty for a linear OTA
     int  curve_points = 0;
@@ -74,14 +84,16 @@ module swecal_stage (
         else if (name == "gain_ideal") gain_ideal = value;
         else if (name == "t0")         t0         = value;
         else if (name == "lsb")        lsb        = value;
-        else if (name == "round_lsb")  round_lsb  = value;
+        else if (name == "round_lsb")  begin round_lsb = value; round_nominal = value; end
         else if (name == "bias_avdd")  bias_avdd  = value;
         else if (name == "bias_delay") bias_delay = value;
+        else if (name == "decision_noise") decision_noise = value;
         else begin
             set_parameter = 1'b0;
             for (int bit_index = 0; bit_index < 8; bit_index++)
                 if (name == $sformatf("w%0d", bit_index)) begin
-                    weight[bit_index] = value;
+                    weight[bit_index]         = value;
+                    weight_nominal[bit_index] = value;
                     set_parameter = 1'b1;
                 end
         end
@@ -107,14 +119,25 @@ module swecal_stage (
         return (value < 0.0) ? -1.0 : 1.0;
     endfunction
 
-    // v_res = t0 + vos - lsb scale (sum of c_k w_k) + r lsb scale round_lsb
+    // Every unit is steered to one side or the other, so the DAC term is taken
+    // from the centre of its span, where the replica's scale error acts:
+    //   v_res = t0 - lsb (W0 - R0) / 2 + vos + lsb scale (W / 2 - sum c_k w_k + (r - 1/2) R)
+    // with W, R the weights of the draw and W0, R0 the fitted ones. With no
+    // mismatch this is t0 - lsb (sum c_k w_k) + r lsb round_lsb.
     function automatic real residual(input logic [7:0] code, input logic round_on);
+        real span;
+        real span_nominal;
         real steps;
+        span = 0.0;
+        span_nominal = 0.0;
         steps = 0.0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+            span         += weight[bit_index];
+            span_nominal += weight_nominal[bit_index];
             if (code[bit_index] === 1'b1) steps += weight[bit_index];
-        if (round_on === 1'b1) steps -= round_lsb;
-        return t0 + vos - lsb * scale * steps;
+        end
+        steps -= ((round_on === 1'b1) ? 0.5 : -0.5) * round_lsb;
+        return t0 - lsb * (span_nominal - round_nominal) / 2.0 + vos + lsb * scale * (span / 2.0 - steps);
     endfunction
 
     function automatic real interpolate(input real x, input real x0, input real x1,
@@ -244,12 +267,20 @@ module swecal_stage (
         outn = vcm - 0.5 * value;
     endtask
 
+    // A new noise sample for each integration, held through its refreshes
+    function automatic real noise_sample();
+        return decision_noise * real'($dist_normal(noise_seed, 0, 1000000)) / 1.0e6;
+    endfunction
+
     task automatic restart(input real value);
+        segment_t previous;
+        previous = segment;
         segment = segment_now();
+        if (segment == INTEGRATE && previous != INTEGRATE) noise_now = noise_sample();
         t_start = $realtime;
         v_start = (segment == ZERO) ? 0.0 : value;
         case (segment)
-            INTEGRATE: v_target = a0 * effective_residual(residual(trim, round));
+            INTEGRATE: v_target = a0 * effective_residual(residual(trim, round) + noise_now);
             SETTLE:    v_target = settled_output(vin_held, residual(trim, round));
             default:   v_target = v_start;
         endcase

@@ -14,6 +14,7 @@ STAGE_GAIN = 2.0
 SETTLE_BAND = 1e-3
 SAMPLE_BEFORE_EDGE = 2e-9
 TRIM_COLUMNS = [f"trim{index}" for index in range(8)]
+HELD_AMPLIFY = 0.9e-6
 
 
 # ---------------------------------------------------------------------------
@@ -235,6 +236,18 @@ def untrimmed(directory):
     return {"offset_mv": offset * 1e3}
 
 
+def held(directory):
+    """Settled output at the end of the last amplify phase of the held-code bench."""
+    table = read_table(Path(directory) / "held.dat", ["time", "vdiff", "phi2"])
+    phases = _amplify_phases(table)
+    if len(phases) < 2:
+        raise MeasureError("fewer than two amplify phases in the record")
+    rise, fall = phases[-1]
+    if fall - rise < HELD_AMPLIFY:
+        raise MeasureError(f"last amplify phase lasts {(fall - rise) * 1e9:.1f} ns, not the long final phase")
+    return {"settled_v": value_at(table["time"], table["vdiff"], fall - SAMPLE_BEFORE_EDGE)}
+
+
 def powerup(directory):
     columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "ready"] + TRIM_COLUMNS
     table = read_table(Path(directory) / "powerup.dat", columns)
@@ -296,6 +309,7 @@ BENCHES = {
     "stage": stage,
     "untrimmed": untrimmed,
     "powerup": powerup,
+    "held": held,
     "ota_ac": ota_ac,
     "loop": loop,
     "cmfb_loop": cmfb_loop,

@@ -17,7 +17,7 @@ def load_generator():
     return module
 
 
-@pytest.mark.parametrize("bench", ["stage", "untrimmed", "powerup"])
+@pytest.mark.parametrize("bench", ["stage", "untrimmed", "powerup", "held"])
 def test_committed_stimulus_is_current(bench):
     phases = load_generator()
     assert (BENCH / f"{bench}_stimulus.inc").read_text() == phases.stimulus(bench)
@@ -34,3 +34,23 @@ def test_stage_phases_keep_non_overlap():
     falls_early = [when for when, level in phi1e if level == 0]
     for late, early in zip(falls_phi1, falls_early):
         assert late - early == pytest.approx(1e-9)
+
+
+def test_held_inputs_follow_the_vin_parameter():
+    phases = load_generator()
+    text = phases.stimulus("held")
+    source = next(line for line in text.splitlines() if line.startswith("vdiff_in"))
+    assert "{vin*-1}" in source and "{vin*1}" in source
+    assert "vclk" not in text and "vrstn" not in text
+
+
+def test_held_samples_minus_then_plus_before_the_long_phase():
+    phases = load_generator()
+    schedule = phases.SCHEDULES["held"]
+    _, phi1, _, end, last_begin = phases.phase_edges(schedule, None)
+    assert end - last_begin == pytest.approx(1.1e-6)
+    samples = [(rise, fall) for (rise, _), (fall, _) in zip(phi1[::2], phi1[1::2])]
+    (minus_time, minus), (plus_time, plus) = schedule["inputs"]
+    assert (minus, plus) == (-1, 1)
+    assert samples[-2][0] > minus_time and samples[-2][1] < plus_time
+    assert samples[-1][0] > plus_time and samples[-1][1] < last_begin
