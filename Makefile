@@ -15,6 +15,7 @@ COSIM    := build/rtl/swecal_ctrl_cosim
 TESTBENCH := build/rtl/swecal_ctrl_tb
 RESET_TEST := build/rtl/swecal_ctrl_reset_tb
 MODEL    := model/swecal_stage.sv
+PHASES   := model/swecal_phases.sv
 HARNESS  := build/model/swecal_model_tb
 STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
 RECORDS  := bench/records.toml
@@ -77,7 +78,7 @@ cosim: $(COSIM)
 
 harness: $(HARNESS)
 
-$(HARNESS): $(MODEL) model/swecal_model_tb.sv $(RTL)
+$(HARNESS): $(MODEL) $(PHASES) model/swecal_model_tb.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
@@ -85,11 +86,11 @@ $(COSIM): rtl/swecal_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-$(TESTBENCH): rtl/tb/swecal_ctrl_tb.sv $(MODEL) $(RTL)
+$(TESTBENCH): rtl/tb/swecal_ctrl_tb.sv $(MODEL) $(PHASES) $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-$(RESET_TEST): rtl/tb/swecal_ctrl_reset_tb.sv $(MODEL) $(RTL)
+$(RESET_TEST): rtl/tb/swecal_ctrl_reset_tb.sv $(MODEL) $(PHASES) $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -27,7 +27,7 @@ SCHEDULES = {
     },
     "untrimmed": {
         "reset_release": 0.5e-6,
-        "first_period": 3.0e-6,
+        "first_period": 2.0e-6,
         "periods": 4,
         "stretch": 0.0,
         "inputs": [],

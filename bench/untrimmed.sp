@@ -60,7 +60,7 @@ xok    bias_ok_load  bias_ok  dvdd 0 sg13g2_buf_2
 
 .control
 save v(outp) v(outn) v(phi2_src)
-tran 0.5n 4.01u 0 2n uic
+tran 0.5n 3.01u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let phi2 = v(phi2_src)
 set wr_singlescale

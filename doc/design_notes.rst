@@ -219,6 +219,28 @@ schematic, signoff sim). A 20 ns limit took 1.8 minutes at slow_hot and gave
 14.88 ns against 14.86 ns, but moved the final tail current of the ramp copy
 by 0.8%, so 5 ns was kept.
 
+3.5 Shorter untrimmed record
+----------------------------
+
+The untrimmed bench, which the drift bench also runs hot, ran 4 us with its
+two measured conversions at 3.7 and 3.9 us. With the conversions 1 us
+earlier the record ends at 3 us and takes 1.07 minutes against about 1.4.
+Two mismatch samples at typ gave -0.6366 and +0.3319 mV against -0.6322 and
++0.3381 mV of the 4 us record (untrimmed, typ, extracted core, signoff sim
+and CI run), so the shorter record moves a sample by about 6 uV, which is
+far inside every row that reads it.
+
+3.6 DAC weights in one DC sweep
+-------------------------------
+
+Every code of the DAC bench is a fresh operating point that needs gmin
+stepping, so the bench takes about 50 s at typ. Setting the code sources
+with alter in place of alterparam and reset gave 43 s. One .dc sweep of a
+code source over 0 to 255, with the bit drivers computed from it, still
+took gmin stepping at each of its 258 points and ran 9.7 minutes, so the
+bench keeps its list of operating points. Both tries gave the same weights
+to five digits (dac_weights, typ, extracted core, signoff sim).
+
 4. Mismatch
 ===========
 
@@ -637,3 +659,75 @@ so a core drawn exactly 100 um wide would fall under the size that the power
 ring needs. It is drawn 110 um wide in a 150 um die. The routed design has
 184 cells, 26 of them flip-flops, at 23% utilisation, and synthesis merged
 the round and cal registers into one that drives both ports.
+
+7.4 Calibration decision noise over its budget
+----------------------------------------------
+
+The offset budget gave the OTA noise over the 800 ns integration 15 uV at
+3 sigma. The noise bench estimates 16.3 uV rms at the OTA input at typ, and
+12.5 to 24.4 uV rms over the five corners, the most at slow_hot (noise,
+extracted core, signoff sim, a .noise estimate). The top-plate switches of
+the sampling network hold the OTA inputs through about 6 kohm each, and
+their thermal noise reaches the gates within the integration window, so
+the estimate is about three times the budget at 1 sigma. The model takes
+the estimate of its corner as a Gaussian sample added to the residual of
+each integration. At typ the worst calibrated offset over the 1000 draws
+rose from 55.5 uV without it to 80.4 uV with it (model, typ, signoff sim),
+so the row still holds with margin and no circuit change was made.
+
+7.5 Untrimmed sigma of the draws above the transistor figure
+------------------------------------------------------------
+
+The model's draws give an untrimmed sigma of 1.09 mV at typ against
+0.834 mV from the 20 transistor samples (untrimmed, typ, extracted core, CI
+run). 60 mismatch samples of the open-loop gain bench gave an OTA offset
+sigma of 0.873 mV, and the draws 0.893 mV, so the kit and the draws agree
+at the OTA. Referred to the stage input by 1/(2 beta), 1.22 at typ, the kit
+predicts about 1.06 mV, and the 20-sample figure then lies in about the
+lowest 9% of 20-sample estimates (chi-square estimate, not a measurement).
+The cascodes, the tail, the replica mirror, the latch regeneration devices,
+the switches and the CMFB capacitors are not drawn by the model.
+
+7.6 Replica error applied to the DAC at code 0
+----------------------------------------------
+
+The first model applied the replica's scale error to the DAC sum from code
+0, while the fitted residual at code 0 holds half the DAC span, so the
+scale error acted as if all units sat on one side. The model now takes the
+DAC term from the centre of its span, which is where every unit is steered
+from. At typ the untrimmed sigma of the draws fell from 1.154 to 1.088 mV.
+
+7.7 Common mode not settled in the held-code bench
+--------------------------------------------------
+
+With its conversions at 1.2 us the held-code bench gave a settled output
+55 uV above that of a run started at 3.2 us, because the output common
+mode was still at 1.43 V against 1.66 V. The conversions start at 2.0 us
+now, and the bench gives 0.999336 V at typ against 0.99934 V of the stage
+bench (held and stage, typ, extracted core). A 10 ns step limit stopped the
+start-up with "timestep too small" at 0.675 us, so the bench keeps 2 ns.
+
+7.8 Parameter added to the harness during the corner runs
+---------------------------------------------------------
+
+The decision-noise parameter was made mandatory in the model harness while
+the model bench was being run at the corners, and every search stopped
+with "no value for decision_noise" until the bench wrote it. The bench now
+runs the noise bench and writes the parameter, and the harness still
+refuses a parameter file without it.
+
+7.9 Calibration load without device capacitance
+-----------------------------------------------
+
+c_cal is taken from the capacitors of the netlist (337 fF at typ) and
+leaves out the drain and gate capacitance on the outputs, so the model's
+integration time constant is somewhat short. It only sets the integration
+gain, which divides the latch offset and the residual between decisions.
+
+7.10 Port budgets of the logic in the flow
+------------------------------------------
+
+The specification gives no timing for the logic's ports, so the flow's
+constraints give its inputs and outputs 20 ns of the 100 ns period as
+their largest delay and 0 ns as the least, with an sg13g2_buf_4 driving
+each input and 10 fF on each output.

@@ -7,14 +7,8 @@
 module swecal_model_tb;
 
     // Timing in ns
-    localparam real CLOCK_PERIOD  = 100.0;
-    localparam real CLOCK_SKEW    = 50.0;
-    localparam real PHASE_START   = 200.0;
     localparam real AMPLIFY       = 100.0;
     localparam real LONG_AMPLIFY  = 1000.0;
-    localparam real SAMPLE        = 95.0;
-    localparam real GAP           = 2.5;
-    localparam real EARLY         = 1.0;
     localparam real SAMPLE_BEFORE = 2.0;
     localparam real DISCARD_AFTER = 200.0;
 
@@ -37,11 +31,11 @@ module swecal_model_tb;
     real        inn  = VCM;
     real        outp;
     real        outn;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n = 1'b0;
-    logic       phi1 = 1'b0;
-    logic       phi1e = 1'b0;
-    logic       phi2 = 1'b0;
+    logic       phi1;
+    logic       phi1e;
+    logic       phi2;
     logic       decision;
     logic       bias_ok;
     logic [7:0] trim;
@@ -98,26 +92,7 @@ module swecal_model_tb;
     // Clock and phases
     // -----------------------------------------------------------------------
 
-    initial begin
-        #(CLOCK_SKEW);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
-            #(CLOCK_PERIOD / 2.0);
-        end
-    end
-
-    initial begin
-        #(PHASE_START);
-        forever begin
-            phi2 = 1'b1;
-            #(long_amplify ? LONG_AMPLIFY : AMPLIFY) phi2 = 1'b0;
-            #(GAP) {phi1, phi1e} = 2'b11;
-            #(SAMPLE - EARLY) phi1e = 1'b0;
-            #(EARLY) phi1 = 1'b0;
-            #(GAP);
-        end
-    end
+    swecal_phases phases (.long_amplify(long_amplify), .clk, .phi1, .phi1e, .phi2);
 
     // -----------------------------------------------------------------------
     // Files

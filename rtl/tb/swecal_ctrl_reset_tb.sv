@@ -6,13 +6,6 @@
 
 module swecal_ctrl_reset_tb;
 
-    localparam real CLOCK_PERIOD = 100.0;
-    localparam real CLOCK_SKEW   = 50.0;
-    localparam real PHASE_START  = 200.0;
-    localparam real AMPLIFY      = 100.0;
-    localparam real SAMPLE       = 95.0;
-    localparam real GAP          = 2.5;
-    localparam real EARLY        = 1.0;
     localparam int  RUN_LIMIT    = 400;
     localparam int  REPORT_LIMIT = 5;
 
@@ -24,11 +17,11 @@ module swecal_ctrl_reset_tb;
     real        inn  = 1.65;
     real        outp;
     real        outn;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n;
-    logic       phi1 = 1'b0;
-    logic       phi1e = 1'b0;
-    logic       phi2 = 1'b0;
+    logic       phi1;
+    logic       phi1e;
+    logic       phi2;
     logic       decision;
     logic       bias_ok;
     logic [7:0] trim;
@@ -59,26 +52,7 @@ module swecal_ctrl_reset_tb;
 
     swecal_stage stage (.*);
 
-    initial begin
-        #(CLOCK_SKEW);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
-            #(CLOCK_PERIOD / 2.0);
-        end
-    end
-
-    initial begin
-        #(PHASE_START);
-        forever begin
-            phi2 = 1'b1;
-            #(AMPLIFY) phi2 = 1'b0;
-            #(GAP) {phi1, phi1e} = 2'b11;
-            #(SAMPLE - EARLY) phi1e = 1'b0;
-            #(EARLY) phi1 = 1'b0;
-            #(GAP);
-        end
-    end
+    swecal_phases phases (.long_amplify(1'b0), .clk, .phi1, .phi1e, .phi2);
 
     // -----------------------------------------------------------------------
     // Checks

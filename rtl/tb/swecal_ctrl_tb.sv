@@ -6,14 +6,6 @@
 
 module swecal_ctrl_tb;
 
-    localparam real CLOCK_PERIOD = 100.0;
-    localparam real CLOCK_SKEW   = 50.0;
-    localparam real PHASE_START  = 200.0;
-    localparam real AMPLIFY      = 100.0;
-    localparam real SAMPLE       = 95.0;
-    localparam real GAP          = 2.5;
-    localparam real EARLY        = 1.0;
-
     localparam int  CYCLE_LIMIT  = 160;
     localparam int  RUN_LIMIT    = 400;
     localparam real AVDD         = 3.3;
@@ -32,11 +24,11 @@ module swecal_ctrl_tb;
     real        inn  = VCM;
     real        outp;
     real        outn;
-    logic       clk = 1'b0;
+    logic       clk;
     logic       rst_n;
-    logic       phi1 = 1'b0;
-    logic       phi1e = 1'b0;
-    logic       phi2 = 1'b0;
+    logic       phi1;
+    logic       phi1e;
+    logic       phi2;
     logic       decision;
     logic       bias_ok;
     logic [7:0] trim;
@@ -58,26 +50,7 @@ module swecal_ctrl_tb;
     // Clock and phases
     // -----------------------------------------------------------------------
 
-    initial begin
-        #(CLOCK_SKEW);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_PERIOD / 2.0) clk = 1'b0;
-            #(CLOCK_PERIOD / 2.0);
-        end
-    end
-
-    initial begin
-        #(PHASE_START);
-        forever begin
-            phi2 = 1'b1;
-            #(AMPLIFY) phi2 = 1'b0;
-            #(GAP) {phi1, phi1e} = 2'b11;
-            #(SAMPLE - EARLY) phi1e = 1'b0;
-            #(EARLY) phi1 = 1'b0;
-            #(GAP);
-        end
-    end
+    swecal_phases phases (.long_amplify(1'b0), .clk, .phi1, .phi1e, .phi2);
 
     // -----------------------------------------------------------------------
     // Reference

@@ -1,0 +1,373 @@
+# ---------------------------------------------------------------------------
+# datasheet.py  Datasheet of the stage from the last sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import datetime
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LSB_12BIT_MV = 2000.0 / 4096
+EXTRACTED_MARK = "extracted by Magic"
+MODEL_BENCHES = {"model"}
+LOGIC_BENCHES = {"rtl": "model (RTL around the stage model, Icarus)",
+                 "flow": "extracted (routed swecal_ctrl, OpenROAD)"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Sign-off records
+# ---------------------------------------------------------------------------
+
+def load_toml(path):
+    """A configuration with its includes merged, as lists of rows and benches."""
+    data = tomllib.loads(Path(path).read_text())
+    merged = {"spec": [], "bench": [], "corner": [], "fault": [], "cell": []}
+    if "include" in data:
+        included = load_toml(ROOT / data["include"])
+        for key in merged:
+            merged[key] += included[key]
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def read_values(path):
+    """Figures of each row by place, from the spec table of a run."""
+    if not path.is_file():
+        raise DatasheetError(f"no spec values at {path}; run make signoff first")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+def read_report(path):
+    if not path.is_file():
+        raise DatasheetError(f"no sign-off report at {path}; run make signoff first")
+    return json.loads(path.read_text())
+
+
+def bench_figures(run):
+    """name = value lines printed by one bench run, from its logs."""
+    figures = {}
+    for log in ("run.log", "post.log", "command.log"):
+        path = run / log
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def netlist_tag(run):
+    """extracted if the run simulated the Magic-extracted core, else schematic."""
+    texts = [path.read_text(errors="replace") for path in run.rglob("*.sp*") if path.is_file()]
+    if not texts:
+        raise DatasheetError(f"no deck or netlist in {run}")
+    return "extracted core" if any(EXTRACTED_MARK in text for text in texts) else "schematic"
+
+
+class Run:
+    def __init__(self, build):
+        self.build = Path(build)
+        self.stage = self.build / "swecal"
+        self.core = self.build / "ota_core"
+        self.report = read_report(self.stage / "report.json")
+        self.core_report = read_report(self.core / "report.json")
+        self.values = read_values(self.stage / "spec" / "values.csv")
+        self.core_values = read_values(self.core / "spec" / "values.csv")
+        self.config = load_toml(ROOT / "signoff" / "swecal.toml")
+        self.core_config = load_toml(ROOT / "signoff" / "ota_core.toml")
+        self.when = datetime.datetime.fromtimestamp((self.stage / "report.json").stat().st_mtime,
+                                                    tz=datetime.timezone.utc)
+
+    def bench_run(self, bench, where="typ"):
+        return self.stage / "spec" / bench / where
+
+    def figures(self, bench, where="typ"):
+        return bench_figures(self.bench_run(bench, where))
+
+    def tag(self, bench):
+        if bench in MODEL_BENCHES:
+            return "model"
+        if bench in LOGIC_BENCHES:
+            return LOGIC_BENCHES[bench]
+        folder = self.stage / "spec" / bench
+        runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not runs:
+            raise DatasheetError(f"bench {bench} left no run folder")
+        return netlist_tag(runs[0])
+
+
+# ---------------------------------------------------------------------------
+# Text
+# ---------------------------------------------------------------------------
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def limit_text(row):
+    parts = [row["statistic"]] if row.get("statistic") else []
+    if "min" in row:
+        parts.append(f"at least {number(row['min'])}")
+    if "max" in row:
+        parts.append(f"at most {number(row['max'])}")
+    return " ".join(parts[:1] + [", ".join(parts[1:])]) if row.get("statistic") else ", ".join(parts)
+
+
+def span_text(values):
+    numbers = [value for _, value in values]
+    if len(numbers) == 1:
+        return number(numbers[0])
+    return f"{number(min(numbers))} to {number(max(numbers))}"
+
+
+def where_text(row, values):
+    places = [where for where, _ in values]
+    if row.get("samples") and row.get("statistic"):
+        return places[0]
+    if all("sample" in place for place in places):
+        return f"typ, {len(places)} mismatch samples"
+    if len(places) == 5:
+        return "five corners"
+    return ", ".join(places)
+
+
+def table(headers, rows):
+    """An RST list table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for record in [headers] + rows:
+        lines.append(f"   * - {record[0]}")
+        lines += [f"     - {cell}" for cell in record[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}\n"
+
+
+def status_of(report, name):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            if item["status"] == "pass":
+                return "met"
+            return "open (signoff/pending)" if item.get("pending") else "missed"
+    for note in report["checks"]["spec"]["notes"]:
+        if note.startswith(f"stretch row {name},"):
+            return "met (stretch)" if ", met" in note else "missed (stretch)"
+    return "not judged"
+
+
+# ---------------------------------------------------------------------------
+# Sections
+# ---------------------------------------------------------------------------
+
+def characteristics(run):
+    rows = []
+    for row in run.config["spec"]:
+        bench = row["figure"].split(".")[0]
+        values = run.values.get(row["name"])
+        figure = f"{span_text(values)} {row.get('unit', '')}".strip() if values else "not measured"
+        where = where_text(row, values) if values else ""
+        rows.append([row["about"], f"{limit_text(row)} {row.get('unit', '')}".strip(), figure,
+                     where, f"{bench}, {run.tag(bench) if values else 'not run'}",
+                     status_of(run.report, row["name"])])
+    return table(["Row", "Limit", "Figure", "Where", "Bench, netlist", "Status"], rows)
+
+
+def offset_section(run):
+    untrimmed = run.values.get("offset_untrimmed_sigma", [])
+    model = run.figures("model")
+    steps = run.values.get("dac_lsb", [])
+    rows = [
+        ["Before trim, sigma", f"{span_text(untrimmed)} mV" if untrimmed else "not measured",
+         "untrimmed, typ, 20 mismatch samples, " + run.tag("untrimmed")],
+        ["Before trim, sigma", f"{number(model['untrimmed_sigma_mv'])} mV" if "untrimmed_sigma_mv" in model
+         else "not measured", "model, typ, 1000 draws"],
+        ["After trim, corners", f"{span_text(run.values['offset_trimmed'])} uV",
+         "stage, five corners, " + run.tag("stage")],
+        ["After trim, mismatch", f"{span_text(run.values['offset_trimmed_mc'])} uV",
+         "stage, typ, 10 mismatch samples, " + run.tag("stage")],
+        ["After trim, worst magnitude", f"{span_text(run.values['offset_trimmed_model'])} uV"
+         if "offset_trimmed_model" in run.values else "not measured", "model, five corners, 1000 draws each"],
+    ]
+    text = "The offset is input-referred at the stage input with zero input, as the output difference over\n"
+    text += "the gain of two. The following table gives it before and after the start-up trim.\n\n"
+    text += table(["Condition", "Offset", "Run"], rows)
+    if steps:
+        lsbs = [value for _, value in steps]
+        text += (f"\nThe trim step at the OTA input is {number(min(lsbs), 3)} to {number(max(lsbs), 3)} uV over the "
+                 f"five corners (dac_weights, {run.tag('dac_weights')}), so the 8-bit code spans "
+                 f"+/-{number(127.5 * min(lsbs) / 1000, 3)} to +/-{number(127.5 * max(lsbs) / 1000, 3)} mV at the "
+                 "OTA input. The search ends with the residual within half a step, with the rounding cell "
+                 "switched off after the last decision.\n")
+    text += "\n.. image:: offset_histogram.png\n"
+    return text
+
+
+LINEARITY_RUNS = {"transistor": "held bench, nine inputs, typ, extracted core (make linearity)",
+                  "model": "model fitted at typ, 41 inputs (make linearity)"}
+
+
+def linearity_section(record):
+    if record is None or not record.is_file():
+        return "The linearity record (make linearity) is not in the tree, so no gain error or INL is stated.\n"
+    rows = list(csv.DictReader(line for line in open(record, newline="") if not line.startswith("#")))
+    cells = []
+    for row in rows:
+        source = row["source"]
+        if source.endswith("_summary"):
+            source = source[:-len("_summary")]
+            gain, inl = float(row["gain_error_mv"]), float(row["inl_mv"])
+            cells.append([source, f"{number(gain, 3)} mV", f"{number(gain / LSB_12BIT_MV, 3)} LSB",
+                          f"{number(inl, 3)} mV", f"{number(inl / LSB_12BIT_MV, 3)} LSB", LINEARITY_RUNS[source]])
+    if not cells:
+        raise DatasheetError(f"{record} holds no summary rows")
+    text = ("The gain error and the INL of the settled output are taken against a least-squares line, in\n"
+            "millivolts and in LSB of a 12-bit converter over the +/-1 V output (0.488 mV). The gain error is\n"
+            "the output error of the fitted slope against the gain of two at the largest input, 0.5 V. The\n"
+            "code is held at 127 with the rounding cell off. The record is committed as doc/linearity.csv.\n\n")
+    return text + table(["Source", "Gain error", "Gain error", "INL", "INL", "Run"], cells) + "\n.. image:: linearity.png\n"
+
+
+def noise_section(run):
+    figures = run.figures("noise")
+    needed = ["ota_density_nv", "decision_noise_uv", "amplify_noise_uv", "sampled_noise_uv", "stage_noise_uv"]
+    if any(name not in figures for name in needed):
+        return "The noise bench left no figures in the last run, so no noise is stated.\n"
+    rows = [
+        ["OTA input density at 1 MHz", f"{number(figures['ota_density_nv'], 3)} nV/sqrt(Hz)"],
+        ["Calibration decision, OTA input, 800 ns window", f"{number(figures['decision_noise_uv'], 3)} uV rms"],
+        ["Amplify phase, stage input", f"{number(figures['amplify_noise_uv'], 3)} uV rms"],
+        ["Sampled kT/C of Cs and Cf, stage input", f"{number(figures['sampled_noise_uv'], 3)} uV rms"],
+        ["Stage total, stage input", f"{number(figures['stage_noise_uv'], 3)} uV rms"],
+    ]
+    text = ("ngspice has no periodic noise analysis and its devices are silent in transient, so the noise\n"
+            "below is an estimate from .noise at typ (noise bench, " + run.tag("noise") + ") with the switches\n"
+            "held in their amplify or calibration state. The amplify figure integrates the closed-loop output\n"
+            "noise from 1 Hz to 10 GHz, and the decision figure weights the open-loop input noise with the\n"
+            "window of an 800 ns integration. The sampled part is computed as 2kT/C with 2 pF a side.\n\n")
+    return text + table(["Quantity", "Estimate"], rows)
+
+
+def logic_section(run):
+    flow = run.figures("flow")
+    rows = []
+    for name, label, unit in (("route_violations", "Routing and DRC violations", ""),
+                              ("setup_slack_ns", "Worst setup slack, slow and fast, 5% derate", "ns"),
+                              ("hold_slack_ns", "Worst hold slack, slow and fast, 5% derate", "ns")):
+        rows.append([label, f"{number(flow[name])} {unit}".strip() if name in flow else "not measured"])
+    rtl = run.figures("rtl")
+    rows.append(["Logic bench failures", number(rtl["failures"]) if "failures" in rtl else "not measured"])
+    rows.append(["Unknown outputs after reset", number(rtl["unknown_outputs"]) if "unknown_outputs" in rtl
+                 else "not measured"])
+    text = ("swecal_ctrl runs the search at 10 MHz on sg13g2_stdcell at DVDD. The following table gives its\n"
+            "bench around the stage model and its stock OpenROAD flow at the slow (1.08 V, 125 C) and fast\n"
+            "(1.32 V, -40 C) Liberty corners.\n\n")
+    return text + table(["Check", "Result"], rows)
+
+
+def layout_section(run):
+    checks = run.core_report["checks"]
+    rows = [[name, checks[name]["status"], checks[name]["items"][0]["text"] if checks[name]["items"] else ""]
+            for name in ("drc", "lvs", "pex") if name in checks]
+    gain = run.core_values.get("ota_dc_gain", [])
+    text = ("The OTA core is drawn in Magic from the kit's generators, with the input pair and the PMOS load\n"
+            "pair interdigitated in common centroid with dummies. The core's own sign-off gives the\n"
+            "following results.\n\n")
+    text += table(["Check", "Status", "Result"], rows)
+    if gain:
+        text += f"\nIts DC gain, extracted, is {span_text(gain)} dB over the five corners.\n"
+    return text + "\n.. image:: ota_core_layout.png\n"
+
+
+def pending_section():
+    rows = []
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            rows.append([key, reason.strip()])
+    if not rows:
+        return "No item is open.\n"
+    return ("The following items are still open in signoff/pending, each with its reason.\n\n"
+            + table(["Item", "Reason"], rows))
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def datasheet(run, linearity_record):
+    stage = run.figures("stage")
+    parts = [
+        ".. Generated by swecal/datasheet.py (make datasheet) from the last sign-off run; do not edit.\n\n",
+        "=" * 39 + "\nswecal offset-trimmed gain-of-two stage\n" + "=" * 39 + "\n\n",
+        f"Figures are taken from the sign-off run in build/signoff of {run.when:%Y-%m-%d %H:%M} UTC, "
+        f"written at commit {commit()}.\nEach figure names its bench and whether it comes from the model, "
+        "from schematics, or with the\nextracted OTA core. signoff labels every kind-models row 'schematic' in "
+        "its own table, so the\nnetlist is read here from each run folder.\n\n",
+        heading("1. Description", "="), "\n",
+        "swecal is a fully differential switched-capacitor stage with a gain of two for IHP SG13G2, placed\n"
+        "ahead of a 12-bit SAR converter. A telescopic cascode OTA with PMOS cascode loads amplifies in a\n"
+        "flip-around network with Cs = Cf = 1 pF a side. At start-up the OTA is used open loop as an\n"
+        "integrating preamplifier, and a successive-approximation search sets an 8-bit current DAC in its\n"
+        "cascode nodes so that the offset is trimmed to within half a step.\n\n",
+        heading("2. Characteristics", "="), "\n",
+        "Every row of the specification is given in the following table with its figure over the corners\n"
+        "or samples named.\n\n",
+        characteristics(run), "\n",
+        heading("3. Offset and trim", "="), "\n", offset_section(run), "\n",
+        heading("4. Gain error and linearity", "="), "\n", linearity_section(linearity_record), "\n",
+        heading("5. Settling and stability", "="), "\n",
+        "The 1 V step of the stage bench at typ is shown below with the 0.1% band of its final value, "
+        f"which it enters {number(stage.get('settle_ns', float('nan')), 3)} ns after the rise of phi2. "
+        "The loop gain of the amplify phase follows.\n\n",
+        ".. image:: step_settling.png\n\n.. image:: loop_gain.png\n\n",
+        heading("6. Noise", "="), "\n", noise_section(run), "\n",
+        heading("7. Start-up and calibration", "="), "\n",
+        "rst_n must be held low while DVDD ramps and until AVDD has reached at least 3.0 V. bias_ok can rise\n"
+        "at an AVDD near 2.0 to 2.3 V, where the OTA has no headroom yet, so a search released earlier can\n"
+        "keep a wrong code. The logic waits until bias_ok has been high for 32 clock cycles, searches for 80\n"
+        "cycles, and raises done. If bias_ok falls, the search restarts. The trim code of one run is shown\n"
+        f"below (stage bench, typ, {stage.get('cal_cycles', float('nan')):.0f} cycles from reset release to done).\n\n",
+        ".. image:: trim_search.png\n\n",
+        heading("8. Trim logic", "="), "\n", logic_section(run), "\n",
+        heading("9. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
+        heading("10. Open items", "="), "\n", pending_section(),
+    ]
+    return "".join(parts)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="write the datasheet from the last sign-off run")
+    parser.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--linearity", default=str(ROOT / "doc" / "linearity.csv"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"))
+    options = parser.parse_args(arguments)
+    try:
+        text = datasheet(Run(options.build), Path(options.linearity))
+    except (DatasheetError, KeyError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(options.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -74,11 +74,10 @@ Both power-up cases end with done high and the offset within 200 uV at typ,
 slow_cold and fast_hot (powerup, extracted core), and every block row and
 every stage row is met at the crossings (make crossings, extracted core).
 
-Not run yet, and so without a figure: the rows on the real-number model
-(calibrated offset over 1000 draws, agreement with the transistors) and
-the rows on the OpenROAD flow of the logic (violations, setup and hold
-slack). Each stands on signoff/pending, as does the stage bench run time
-(section 7), which is missed.
+The rows on the real-number model, the logic bench and the OpenROAD flow
+of the logic are given in the datasheet, doc/datasheet.rst, which
+`make datasheet` writes from the last sign-off run. The stage bench run
+time (section 7) is missed and stands on signoff/pending.
 
 ## 3. Operation
 
@@ -120,13 +119,15 @@ The ports of the analog top level are listed in the following table.
 | Path | Content |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the analog top level |
-| rtl/ | swecal_ctrl, its d_cosim wrapper and its Icarus bench |
-| bench/ | ngspice benches, the stimulus generator, the drift command and the records outside CI |
+| rtl/ | swecal_ctrl, its d_cosim wrapper, its bench around the stage model and its reset test |
+| model/ | real-number SystemVerilog model of the stage and its harness for the mismatch draws |
+| flow/ | script, settings and constraints of the OpenROAD flow of swecal_ctrl |
+| bench/ | ngspice benches, the stimulus generator, the drift, model and linearity commands and the records outside CI |
 | layout/ | Magic script of the drawn OTA core and its plot script |
-| swecal/ | offset, settling, gain and phase-margin measurements, and the own layout rule script |
+| swecal/ | measurements, noise estimates, the model fit and draws, the datasheet and its plots, and the own layout rule script |
 | signoff/ | sign-off configurations of the stage and the drawn core, locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
-| doc/ | design review table, design notes and the plot of the drawn core |
+| doc/ | datasheet and its plots, linearity record, design review table and design notes |
 
 ## 5. Verification and sign-off
 
@@ -137,16 +138,18 @@ row. Only a last line of SIGNOFF PASS is signed off. While rows are still
 open, the run ends SIGNOFF OPEN, and signoff/pending lists each open row
 with its figure and reason.
 
-The logic bench is a self-checking Icarus bench of the RTL against a
-behavioural residual model. It sweeps offsets over the whole trim range in
-both signs and at +/-0.3 LSB around codes, and drops bias_ok in the middle
-of a search.
+The logic bench is a self-checking Icarus bench of the RTL around the stage
+model. It sweeps offsets over the whole trim range in both signs and at
++/-0.3 LSB around codes, drops AVDD below the bias flag's level in the
+middle of a search, and asserts rst_n in the middle of a search. A second
+Icarus test fails on any unknown output after reset. The OpenROAD flow of
+the logic is the stock ORFS flow under $FLOW_HOME, run by flow/flow.py.
 
 ## 6. Running
 
-The kit must be under $PDK_ROOT, with ngspice, Icarus Verilog, Magic and
-`signoff` on the path, and the klayout Python module importable from
-python3. On a fresh machine the following two commands set up and run the
+The kit must be under $PDK_ROOT and the OpenROAD flow under $FLOW_HOME,
+with ngspice, Icarus Verilog, Magic, OpenROAD, Yosys and `signoff` on the
+path, and the klayout Python module importable from python3. On a fresh machine the following two commands set up and run the
 whole circuit at typical and then the tests.
 
 ```
@@ -164,7 +167,20 @@ The drawn core is built by `make gds` into build/layout/ota_core.gds.
 the extracted core at the five corners), and `make layout-png` redraws
 doc/ota_core_layout.png, which needs matplotlib.
 
-Two records are too long for CI and are run by hand, with their figures
+`make model` runs the model bench at the five corners. At each corner it
+fits the model from its block benches, runs 1000 fixed-seed mismatch draws
+of the search in the model and compares the model's settled output with a
+held-code run of the whole circuit. `make rtl` runs the logic bench, the
+reset test and the OpenROAD flow of swecal_ctrl, whose work folder is
+build/flow. `make datasheet` writes doc/datasheet.rst and its plots from
+the last sign-off run in build/signoff, so `make signoff` must have run
+first, and it needs matplotlib (`python3 -m pip install matplotlib`).
+
+`make linearity` is a record too long for CI. It runs the held-code bench
+at nine inputs over +/-0.5 V at typ and the model at 41, three runs at a
+time, and writes doc/linearity.csv, which the datasheet reads.
+
+Two further records are too long for CI and are run by hand, with their figures
 kept in the design notes, section 6. `make powerup` runs the whole circuit
 from zero with AVDD ramped over 10 us, and a second case with a supply dip
 in the middle of the search. `make crossings` runs each block bench at the
