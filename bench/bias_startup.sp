@@ -74,8 +74,8 @@ xc      avddc pdc phi1 phi2 vcm itailc okc startup_copy
 .control
 save i(vtaila) i(vtailb) i(vavdda) v(oka) v(okb) v(okc) v(avdda) v(avddb) v(xa.vcmi)
 * A 1 ns print step would also cap the time step at 1 ns, so the step limit
-* is set to 5 ns. The phase edges still get short steps from the error control.
-tran 1n 14u 0 5n
+* is set to 20 ns. The phase edges still get short steps from the error control.
+tran 1n 14u 0 20n
 let ia = i(vtaila)
 let ib = i(vtailb)
 let t = time

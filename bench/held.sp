@@ -62,7 +62,7 @@ xok    bias_ok_load  bias_ok  dvdd 0 sg13g2_buf_2
 * the solver at 0.68 us while the bias and the common mode start
 .control
 save v(outp) v(outn) v(phi2_src)
-tran 0.5n 3.31u 0 2n uic
+tran 0.5n 2.61u 0 2n uic
 let vdiff = v(outp) - v(outn)
 let phi2 = v(phi2_src)
 set wr_singlescale

@@ -50,7 +50,9 @@ xload   decision_nc decision dvdd avss sg13g2_inv_1
 
 .control
 save v(strobe) v(decision_hv) v(decision) v(outp) v(outn) v(avdd) v(dvdd)
-tran 20p 1.8u 0 20p
+* The step limit is 100 ps. 20 ps took four times as long and gave the same
+* decisions with delays within 2%.
+tran 20p 1.8u 0 100p
 
 let vh = v(avdd)[0]/2
 let vl = v(dvdd)[0]/2

@@ -45,7 +45,7 @@ def main(arguments):
     circuit.step(f"{TRANSISTOR_POINTS} held runs")
 
     # Model at the same corner
-    params, curve, _, _ = model.fit(circuit)
+    params, curve, _, _, _, _ = model.fit(circuit)
     directory = circuit.work / "model"
     model.write_params(directory, params, curve)
     model_inputs = levels(MODEL_POINTS)

@@ -9,6 +9,7 @@ import statistics
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +26,12 @@ HELD_INPUT   = 0.5
 CURVE_SPAN   = 1.2
 HARNESS      = ROOT / "build" / "model" / "swecal_model_tb"
 KIT_MODELS   = "ihp-sg13g2/libs.tech/ngspice/models"
+
+# The block runs and the search chunks go in parallel, because a planted
+# fault reruns this bench at every corner with two jobs, where one run after
+# another set the length of CI
+BLOCK_JOBS   = 4
+SEARCH_JOBS  = 4
 
 # Design values, as no block bench here fits them. bias_ok rises at 2.00 to
 # 2.29 V of AVDD on a supply ramp (bias_startup, five corners).
@@ -127,12 +134,13 @@ def fit_ota(work, header, netlist, cells, devices):
     return a0, found[("supply", "current")], point
 
 
-def fit_loop(work, header, netlist, cells, a0):
+def fit_loop(work, header, netlist, cells):
+    """DC loop gain and unity-gain frequency of the amplify-phase loop."""
     directory = work / "loop"
     run(directory, "loop", deck(ROOT / "bench" / "loop.sp", header, netlist, cells))
     table = read_table(directory / "loop.dat", ["frequency", "loop_re", "loop_im"])
     loop_gain = 10 ** (measure.dc_gain_db(table["frequency"], table["loop_re"], table["loop_im"]) / 20)
-    return loop_gain / a0, measure.loop(directory)["ugf_mhz"] * 1e6
+    return loop_gain, measure.loop(directory)["ugf_mhz"] * 1e6
 
 
 def fit_dac(work, header, netlist, cells):
@@ -194,10 +202,10 @@ def fit_transfer(work, header, netlist, cells):
 
 
 def fit_noise(work, header, netlist, cells):
-    """Input-referred noise of one calibration decision, a .noise estimate."""
+    """Noise estimates of the stage from .noise, the decision noise among them."""
     directory = work / "noise"
     run(directory, "noise", deck(ROOT / "bench" / "noise.sp", header, netlist, cells))
-    return noise.noise(directory, float(os.environ["SIGNOFF_TEMP"]))["decision_noise_uv"] * 1e-6
+    return noise.noise(directory, float(os.environ["SIGNOFF_TEMP"]))
 
 
 def held_transistor(work, header, netlist, cells, level, name="held"):
@@ -283,21 +291,31 @@ class Circuit:
         self.clock = now
 
 
-def fit(circuit):
-    """Model parameters and DC transfer from the block benches, run one after another."""
+def fit(circuit, held_level=None):
+    """Model parameters and DC transfer from the block benches, run side by side.
+
+    With held_level, the held-code whole-circuit run at that input goes
+    alongside, and its settled output is returned too.
+    """
     devices = model_fit.ota_devices(model_fit.subckt_instances(circuit.netlist_text, "ota_core"))
     arguments = (circuit.work, circuit.header, circuit.netlist, circuit.cells)
 
-    a0, i_tail, point = fit_ota(*arguments, devices)
-    circuit.step("ota_ac")
-    beta, ugf_loop = fit_loop(*arguments, a0)
-    circuit.step("loop")
-    trim = fit_dac(*arguments)
-    circuit.step("dac_weights")
-    curve = fit_transfer(*arguments)
-    circuit.step("ota_transfer")
-    decision_noise = fit_noise(*arguments)
-    circuit.step("noise")
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        held = pool.submit(held_transistor, *arguments, held_level) if held_level is not None else None
+        ota = pool.submit(fit_ota, *arguments, devices)
+        loop = pool.submit(fit_loop, *arguments)
+        dac = pool.submit(fit_dac, *arguments)
+        transfer = pool.submit(fit_transfer, *arguments)
+        estimates = pool.submit(fit_noise, *arguments)
+        a0, i_tail, point = ota.result()
+        loop_gain, ugf_loop = loop.result()
+        trim = dac.result()
+        curve = transfer.result()
+        noise_figures = estimates.result()
+        settled = held.result() if held is not None else None
+    circuit.step("block runs")
+    beta = loop_gain / a0
+    decision_noise = noise_figures["decision_noise_uv"] * 1e-6
 
     gm, table = model_fit.ota_sensitivities(devices, point)
     caps = capacitors(circuit.header, circuit.netlist_text, beta)
@@ -319,7 +337,7 @@ def fit(circuit):
         "bias_delay": BIAS_DELAY,
         "decision_noise": decision_noise,
     }
-    return params, curve, table, trim
+    return params, curve, table, trim, noise_figures, settled
 
 
 def write_params(directory, params, curve):
@@ -347,9 +365,7 @@ def main():
     dac = model_fit.dac_layout(model_fit.subckt_instances((ROOT / "circuit" / "trim_dac.spice").read_text(), "trim_dac"))
     latch = model_fit.latch_pair(model_fit.subckt_instances((ROOT / "circuit" / "latch.spice").read_text(), "latch"))
 
-    params, curve, table, trim = fit(circuit)
-    settled_transistor = held_transistor(circuit.work, circuit.header, circuit.netlist, circuit.cells, HELD_INPUT)
-    circuit.step("held")
+    params, curve, table, trim, noise_figures, settled_transistor = fit(circuit, HELD_INPUT)
 
     model = circuit.work / "model"
     write_params(model, params, curve)
@@ -361,7 +377,21 @@ def main():
     (model / "draws.txt").write_text("".join(item.line() + "\n" for item in sets))
     circuit.step("draws")
 
-    harness(model, "search", ["+params=params.txt", "+draws=draws.txt", "+out=search.txt"])
+    # The search in chunks, joined in draw order
+    chunks = [sets[start::SEARCH_JOBS] for start in range(SEARCH_JOBS)]
+    for number, chunk in enumerate(chunks):
+        (model / f"draws_{number}.txt").write_text("".join(item.line() + "\n" for item in chunk))
+    with ThreadPoolExecutor(max_workers=SEARCH_JOBS) as pool:
+        searches = [pool.submit(harness, model, f"search_{number}",
+                                ["+params=params.txt", f"+draws=draws_{number}.txt", f"+out=search_{number}.txt"])
+                    for number in range(SEARCH_JOBS)]
+        for search in searches:
+            search.result()
+    lines = {}
+    for number in range(SEARCH_JOBS):
+        for line in (model / f"search_{number}.txt").read_text().splitlines():
+            lines[int(line.split()[0])] = line
+    (model / "search.txt").write_text("".join(lines[item.index] + "\n" for item in sets if item.index in lines))
     rows, missing = model_fit.read_search((model / "search.txt").read_text(), [item.index for item in sets])
     circuit.step("search")
     settled_model = held_model(model, [HELD_INPUT])[0]
@@ -391,7 +421,8 @@ def main():
     print(f"c_cal_ff = {params['c_cal'] * 1e15:.6g}")
     print(f"c_refresh_ff = {params['c_refresh'] * 1e15:.6g}")
     print(f"c_amp_ff = {params['c_amp'] * 1e15:.6g}")
-    print(f"decision_noise_uv = {params['decision_noise'] * 1e6:.6g}")
+    for name, value in noise_figures.items():
+        print(f"{name} = {value:.6g}")
     if missing:
         print(f"model: {len(missing)} draws have no search result, first {missing[0]}", file=sys.stderr)
         return 1

@@ -49,7 +49,7 @@ SCHEDULES = {
         "reset_release": None,
         "first_period": 1.8e-6,
         "periods": 2,
-        "stretch": 1.0e-6,
+        "stretch": 0.3e-6,
         "inputs": [(1.85e-6, -1), (2.05e-6, 1)],
         "input_scale": "vin",
         "clock": False,

@@ -213,11 +213,12 @@ schematic, offset -39 to +49 uV, codes 107 to 148).
 
 The start-up bench gave no step limit, so ngspice took the 1 ns print step
 as its largest time step, and the 14 us record took 3.2 minutes at typ. With
-a 5 ns limit it takes 2.0 minutes, and gives 9.18 ns against 9.21 ns of
+a 5 ns limit it took 2.0 minutes, and gave 9.18 ns against 9.21 ns of
 start-up and the same 2.117 V of AVDD at bias_ok (bias_startup, typ,
-schematic, signoff sim). A 20 ns limit took 1.8 minutes at slow_hot and gave
-14.88 ns against 14.86 ns, but moved the final tail current of the ramp copy
-by 0.8%, so 5 ns was kept.
+extracted core, signoff sim). A 20 ns limit took 1.8 minutes at slow_hot and
+gave 14.88 ns against 14.86 ns and the same 2.166 V, and it moved the final
+tail current of the ramp copy by 0.8%, which no row reads. The 20 ns limit
+is kept, because CI ran over its 30 minutes (section 3.7).
 
 3.5 Shorter untrimmed record
 ----------------------------
@@ -240,6 +241,22 @@ code source over 0 to 255, with the bit drivers computed from it, still
 took gmin stepping at each of its 258 points and ran 9.7 minutes, so the
 bench keeps its list of operating points. Both tries gave the same weights
 to five digits (dac_weights, typ, extracted core, signoff sim).
+
+3.7 CI over 30 minutes with the model bench
+-------------------------------------------
+
+The first clean-clone CI run with the model bench took 32.4 minutes: 25.1
+minutes for the rows and 7.0 for the planted faults. The DAC fault reruns
+the model bench at all five corners with two jobs, and each run took 2.0 to
+2.7 minutes with its block runs one after another. The model bench now runs
+its block benches side by side (four at once) and its search in four
+chunks, which took the slow_cold run from 160 s to 67 s with the same
+figures (model, slow_cold, extracted core, signoff sim). The noise bench is
+run only inside the model bench, which prints its figures. The held-code
+bench ends on a 0.4 us amplify phase in place of 1 us, with the same
+settled output of 0.99939 V at slow_cold, and the model's long phase
+follows it. The latch bench takes a 100 ps step limit and the start-up
+bench 20 ns.
 
 4. Mismatch
 ===========

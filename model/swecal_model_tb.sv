@@ -8,7 +8,7 @@ module swecal_model_tb;
 
     // Timing in ns
     localparam real AMPLIFY       = 100.0;
-    localparam real LONG_AMPLIFY  = 1000.0;
+    localparam real LONG_AMPLIFY  = 400.0;
     localparam real SAMPLE_BEFORE = 2.0;
     localparam real DISCARD_AFTER = 200.0;
 

@@ -16,7 +16,7 @@ module swecal_phases (
     localparam real CLOCK_SKEW   = 50.0;
     localparam real PHASE_START  = 200.0;
     localparam real AMPLIFY      = 100.0;
-    localparam real LONG_AMPLIFY = 1000.0;
+    localparam real LONG_AMPLIFY = 400.0;
     localparam real SAMPLE       = 95.0;
     localparam real GAP          = 2.5;
     localparam real EARLY        = 1.0;

@@ -176,6 +176,24 @@ def status_of(report, name):
 # Sections
 # ---------------------------------------------------------------------------
 
+PINS = [
+    ["inp, inn", "in", "AVDD", "differential input, +/-0.5 V around vcm"],
+    ["outp, outn", "out", "AVDD", "differential output, +/-1 V around vcm, into the 200 fF of the next stage"],
+    ["vcm", "in", "AVDD", "1.65 V output common-mode reference"],
+    ["phi1, phi1e, phi2", "in", "AVDD", "sample, early sample and amplify phases, 200 ns period"],
+    ["clk", "in", "DVDD", "10 MHz logic clock"],
+    ["rst_n", "in", "DVDD", "reset, low while DVDD ramps and until AVDD is at least 3.0 V"],
+    ["done", "out", "DVDD", "calibration finished"],
+    ["avdd, avss", "supply", "", "3.0 to 3.6 V analog supply and ground"],
+    ["dvdd", "supply", "", "1.08 to 1.32 V logic supply"],
+]
+
+
+def pins():
+    return ("The pins of the stage with its trim logic are listed in the following table.\n\n"
+            + table(["Pin", "Direction", "Domain", "Function"], PINS))
+
+
 def characteristics(run):
     rows = []
     for row in run.config["spec"]:
@@ -208,6 +226,10 @@ def offset_section(run):
     text = "The offset is input-referred at the stage input with zero input, as the output difference over\n"
     text += "the gain of two. The following table gives it before and after the start-up trim.\n\n"
     text += table(["Condition", "Offset", "Run"], rows)
+    text += ("\nThe model draws the pair, load, DAC unit, replica and latch mismatch from the kit's coefficients "
+             "and the drawn sizes, and adds the decision noise of its .noise run to each integration. Its "
+             "untrimmed sigma lies above the 20-sample transistor figure, and the kit's own mismatch runs of "
+             "the OTA support the model there (design notes, section 7.5).\n")
     if steps:
         lsbs = [value for _, value in steps]
         text += (f"\nThe trim step at the OTA input is {number(min(lsbs), 3)} to {number(max(lsbs), 3)} uV over the "
@@ -245,10 +267,10 @@ def linearity_section(record):
 
 
 def noise_section(run):
-    figures = run.figures("noise")
+    figures = run.figures("model")
     needed = ["ota_density_nv", "decision_noise_uv", "amplify_noise_uv", "sampled_noise_uv", "stage_noise_uv"]
     if any(name not in figures for name in needed):
-        return "The noise bench left no figures in the last run, so no noise is stated.\n"
+        return "The model bench left no noise figures in the last run, so no noise is stated.\n"
     rows = [
         ["OTA input density at 1 MHz", f"{number(figures['ota_density_nv'], 3)} nV/sqrt(Hz)"],
         ["Calibration decision, OTA input, 800 ns window", f"{number(figures['decision_noise_uv'], 3)} uV rms"],
@@ -257,7 +279,8 @@ def noise_section(run):
         ["Stage total, stage input", f"{number(figures['stage_noise_uv'], 3)} uV rms"],
     ]
     text = ("ngspice has no periodic noise analysis and its devices are silent in transient, so the noise\n"
-            "below is an estimate from .noise at typ (noise bench, " + run.tag("noise") + ") with the switches\n"
+            "below is an estimate from .noise at typ (bench/noise.sp, run inside the model bench with the\n"
+            "extracted core) with the switches\n"
             "held in their amplify or calibration state. The amplify figure integrates the closed-loop output\n"
             "noise from 1 Hz to 10 GHz, and the decision figure weights the open-loop input noise with the\n"
             "window of an 800 ns integration. The sampled part is computed as 2kT/C with 2 pF a side.\n\n")
@@ -328,28 +351,29 @@ def datasheet(run, linearity_record):
         "flip-around network with Cs = Cf = 1 pF a side. At start-up the OTA is used open loop as an\n"
         "integrating preamplifier, and a successive-approximation search sets an 8-bit current DAC in its\n"
         "cascode nodes so that the offset is trimmed to within half a step.\n\n",
-        heading("2. Characteristics", "="), "\n",
+        heading("2. Pins", "="), "\n", pins(), "\n",
+        heading("3. Characteristics", "="), "\n",
         "Every row of the specification is given in the following table with its figure over the corners\n"
         "or samples named.\n\n",
         characteristics(run), "\n",
-        heading("3. Offset and trim", "="), "\n", offset_section(run), "\n",
-        heading("4. Gain error and linearity", "="), "\n", linearity_section(linearity_record), "\n",
-        heading("5. Settling and stability", "="), "\n",
+        heading("4. Offset and trim", "="), "\n", offset_section(run), "\n",
+        heading("5. Gain error and linearity", "="), "\n", linearity_section(linearity_record), "\n",
+        heading("6. Settling and stability", "="), "\n",
         "The 1 V step of the stage bench at typ is shown below with the 0.1% band of its final value, "
         f"which it enters {number(stage.get('settle_ns', float('nan')), 3)} ns after the rise of phi2. "
         "The loop gain of the amplify phase follows.\n\n",
         ".. image:: step_settling.png\n\n.. image:: loop_gain.png\n\n",
-        heading("6. Noise", "="), "\n", noise_section(run), "\n",
-        heading("7. Start-up and calibration", "="), "\n",
+        heading("7. Noise", "="), "\n", noise_section(run), "\n",
+        heading("8. Start-up and calibration", "="), "\n",
         "rst_n must be held low while DVDD ramps and until AVDD has reached at least 3.0 V. bias_ok can rise\n"
         "at an AVDD near 2.0 to 2.3 V, where the OTA has no headroom yet, so a search released earlier can\n"
         "keep a wrong code. The logic waits until bias_ok has been high for 32 clock cycles, searches for 80\n"
         "cycles, and raises done. If bias_ok falls, the search restarts. The trim code of one run is shown\n"
         f"below (stage bench, typ, {stage.get('cal_cycles', float('nan')):.0f} cycles from reset release to done).\n\n",
         ".. image:: trim_search.png\n\n",
-        heading("8. Trim logic", "="), "\n", logic_section(run), "\n",
-        heading("9. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
-        heading("10. Open items", "="), "\n", pending_section(),
+        heading("9. Trim logic", "="), "\n", logic_section(run), "\n",
+        heading("10. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
+        heading("11. Open items", "="), "\n", pending_section(),
     ]
     return "".join(parts)
 

@@ -14,7 +14,7 @@ STAGE_GAIN = 2.0
 SETTLE_BAND = 1e-3
 SAMPLE_BEFORE_EDGE = 2e-9
 TRIM_COLUMNS = [f"trim{index}" for index in range(8)]
-HELD_AMPLIFY = 0.9e-6
+HELD_AMPLIFY = 0.35e-6
 
 
 # ---------------------------------------------------------------------------

@@ -3,8 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
-import sys
 from pathlib import Path
 
 from swecal.waveform import MeasureError, read_table
@@ -84,23 +82,3 @@ def noise(directory, temperature):
         "sampled_noise_uv": sampled * 1e6,
         "stage_noise_uv": stage * 1e6,
     }
-
-
-def main(arguments):
-    if arguments:
-        print("usage: python3 -m swecal.noise (reads SIGNOFF_DIR and TEMP)", file=sys.stderr)
-        return 2
-    directory = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        figures = noise(directory, temperature)
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -48,7 +48,7 @@ def test_held_samples_minus_then_plus_before_the_long_phase():
     phases = load_generator()
     schedule = phases.SCHEDULES["held"]
     _, phi1, _, end, last_begin = phases.phase_edges(schedule, None)
-    assert end - last_begin == pytest.approx(1.1e-6)
+    assert end - last_begin == pytest.approx(0.4e-6)
     samples = [(rise, fall) for (rise, _), (fall, _) in zip(phi1[::2], phi1[1::2])]
     (minus_time, minus), (plus_time, plus) = schedule["inputs"]
     assert (minus, plus) == (-1, 1)
