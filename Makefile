@@ -17,7 +17,7 @@ RESET_TEST := build/rtl/swecal_ctrl_reset_tb
 MODEL    := model/swecal_stage.sv
 PHASES   := model/swecal_phases.sv
 HARNESS  := build/model/swecal_model_tb
-STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
+STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/drift_hot_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
 RECORDS  := bench/records.toml
 CROSSINGS := x_slow_cold_bcs,x_fast_hot_low,x_slow_hot_bcs,x_fast_hot_wcs
 BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay latch_check sc_switch
@@ -110,6 +110,7 @@ rtl-check: $(TESTBENCH) $(RESET_TEST)
 stimulus:
 	$(PYTHON) bench/phases.py stage > bench/stage_stimulus.inc
 	$(PYTHON) bench/phases.py untrimmed > bench/untrimmed_stimulus.inc
+	$(PYTHON) bench/phases.py drift_hot > bench/drift_hot_stimulus.inc
 	$(PYTHON) bench/phases.py powerup > bench/powerup_stimulus.inc
 	$(PYTHON) bench/phases.py held > bench/held_stimulus.inc
 

@@ -16,6 +16,7 @@ from swecal import measure  # noqa: E402
 from swecal.waveform import MeasureError  # noqa: E402
 
 CALIBRATION_TEMP = 27
+CALIBRATION_END  = "14.71u"
 HOT_TEMP         = 125
 TRIM_NODES       = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
@@ -46,9 +47,24 @@ def deck(source, header, netlist):
     return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
 
 
+def calibration_deck(header, netlist):
+    """The stage bench, ended after its zero-input conversions and before the input steps."""
+    text = deck(ROOT / "bench" / "stage.sp", header, netlist)
+    text, count = re.subn(r"(?m)^tran 0\.5n \S+ 0 20n uic$", f"tran 0.5n {CALIBRATION_END} 0 20n uic", text)
+    if count != 1:
+        raise MeasureError("stage bench has no single tran line to end early")
+    return text
+
+
 def forced_deck(code, header, netlist):
-    """The untrimmed bench with the trim inputs tied to a given code."""
+    """The untrimmed bench with the trim inputs tied to a given code, on the longer hot record."""
     text = deck(ROOT / "bench" / "untrimmed.sp", header, netlist)
+    text, count = re.subn(r"(?m)^(\.include \S+/bench/)untrimmed_stimulus\.inc$", r"\g<1>drift_hot_stimulus.inc", text)
+    if count != 1:
+        raise MeasureError("untrimmed bench has no single stimulus include to lengthen")
+    text, count = re.subn(r"(?m)^tran 0\.5n \S+ 0 2n uic$", "tran 0.5n 4.01u 0 2n uic", text)
+    if count != 1:
+        raise MeasureError("untrimmed bench has no single tran line to lengthen")
     for bit, node in enumerate(reversed(TRIM_NODES)):
         level = "dvdd_src" if (code >> bit) & 1 else "0"
         text, count = re.subn(rf"^(r\w+\s+{node}\s+)\S+(\s+1k)$", rf"\g<1>{level}\g<2>", text, flags=re.MULTILINE)
@@ -88,8 +104,8 @@ def main():
 
     # Calibration at 27 C, whose own zero-input offset is the reference
     calibration = work / "calibrate"
-    simulate(calibration, "stage", deck(ROOT / "bench" / "stage.sp", header_at(header, CALIBRATION_TEMP), netlist))
-    calibrated = measure.stage(calibration)
+    simulate(calibration, "stage", calibration_deck(header_at(header, CALIBRATION_TEMP), netlist))
+    calibrated = measure.calibration(calibration)
     code = calibrated["trim_code"]
 
     # Code held, offset when hot

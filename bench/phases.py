@@ -32,6 +32,16 @@ SCHEDULES = {
         "stretch": 0.0,
         "inputs": [],
     },
+    # The drift bench's hot run keeps the conversions at 3.7 and 3.9 us,
+    # because at 125 C the output common mode still moved the offset of a
+    # conversion at 2.7 us by up to 136 uV
+    "drift_hot": {
+        "reset_release": 0.5e-6,
+        "first_period": 3.0e-6,
+        "periods": 4,
+        "stretch": 0.0,
+        "inputs": [],
+    },
     "powerup": {
         "reset_release": None,
         "first_period": 23.0e-6,

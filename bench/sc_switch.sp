@@ -122,8 +122,9 @@ echo "ron_sample_ref_ohm = $&ron_sample_ref_ohm"
 echo "ron_reset_ohm = $&ron_reset_ohm"
 echo "ron_top_diff_ohm = $&ron_top_diff_ohm"
 
-* transient from power-up
-tran 0.1n 4.05u 0 1n
+* transient from power-up, with a 2 ns step limit that gave the same figures
+* as 1 ns in 15% less time
+tran 0.1n 4.05u 0 2n
 meas tran supply find v(avdd) at=3.6u > /dev/null
 let half = supply/2
 let low  = 0.1*supply

@@ -223,13 +223,19 @@ is kept, because CI ran over its 30 minutes (section 3.7).
 3.5 Shorter untrimmed record
 ----------------------------
 
-The untrimmed bench, which the drift bench also runs hot, ran 4 us with its
-two measured conversions at 3.7 and 3.9 us. With the conversions 1 us
-earlier the record ends at 3 us and takes 1.07 minutes against about 1.4.
-Two mismatch samples at typ gave -0.6366 and +0.3319 mV against -0.6322 and
-+0.3381 mV of the 4 us record (untrimmed, typ, extracted core, signoff sim
-and CI run), so the shorter record moves a sample by about 6 uV, which is
-far inside every row that reads it.
+The untrimmed bench ran 4 us with its two measured conversions at 3.7 and
+3.9 us. With the conversions 1 us earlier the record ends at 3 us and takes
+1.07 minutes against about 1.4. Two mismatch samples at typ gave -0.6366
+and +0.3319 mV against -0.6322 and +0.3381 mV of the 4 us record
+(untrimmed, typ, extracted core, signoff sim and CI run), a shift of about
+6 uV, so the untrimmed bench keeps the shorter record. The drift bench's
+hot run had used the same deck, and in the next CI run its figure moved to
+-233.9 to +148.0 uV against -98.2 to +104.6 uV, because at 125 C the output
+common mode still moved a conversion at 2.7 us by up to 136 uV (sample 10,
+hot offset -210.9 against -75.3 uV). The hot run therefore keeps the 4 us
+record, from a stimulus of its own (drift_hot). A start at 1.6 us was tried
+for the untrimmed bench too, which moved the two samples by 11 and 14 uV
+and saved only a tenth, so it was not kept.
 
 3.6 DAC weights in one DC sweep
 -------------------------------
@@ -257,6 +263,14 @@ bench ends on a 0.4 us amplify phase in place of 1 us, with the same
 settled output of 0.99939 V at slow_cold, and the model's long phase
 follows it. The latch bench takes a 100 ps step limit and the start-up
 bench 20 ns.
+
+The next clean-clone run took 31.4 minutes, 27.8 for the rows and 3.3 for
+the faults. Its rows were bound by the drift bench, whose last two samples
+started only when the other eight had finished and ran alone for the last
+six minutes. The drift bench is now listed first, its calibration record
+ends at 14.71 us, after the two zero-input conversions that it reads and
+before the input steps, and the switch bench takes a 2 ns step limit, which
+gave the same figures as 1 ns at typ and slow_cold.
 
 4. Mismatch
 ===========

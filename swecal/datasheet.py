@@ -102,7 +102,7 @@ class Run:
 
     def tag(self, bench):
         if bench in MODEL_BENCHES:
-            return "model"
+            return "model, fitted from the extracted core at each corner"
         if bench in LOGIC_BENCHES:
             return LOGIC_BENCHES[bench]
         folder = self.stage / "spec" / bench
@@ -201,6 +201,8 @@ def characteristics(run):
         values = run.values.get(row["name"])
         figure = f"{span_text(values)} {row.get('unit', '')}".strip() if values else "not measured"
         where = where_text(row, values) if values else ""
+        if bench in LOGIC_BENCHES:
+            where = "one run, no corner"
         rows.append([row["about"], f"{limit_text(row)} {row.get('unit', '')}".strip(), figure,
                      where, f"{bench}, {run.tag(bench) if values else 'not run'}",
                      status_of(run.report, row["name"])])

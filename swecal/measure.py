@@ -203,6 +203,26 @@ def stage(directory):
     }
 
 
+def calibration(directory):
+    """Trim code and zero-input offset of a stage record that ends before the input steps."""
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done"] + TRIM_COLUMNS
+    table = read_table(Path(directory) / "stage.dat", columns)
+    times = table["time"]
+
+    reset_release = _first_rise(times, table["rstn"])
+    done = _first_rise(times, table["done"], after=reset_release)
+    phases = [pair for pair in _amplify_phases(table) if pair[0] > done + 200e-9]
+    if len(phases) < 2:
+        raise MeasureError("fewer than two conversions after done")
+    ends = [fall - SAMPLE_BEFORE_EDGE for _, fall in phases[-2:]]
+
+    level = 0.5 * max(table["rstn"])
+    return {
+        "offset_uv": input_referred_offset(times, table["vdiff"], ends) * 1e6,
+        "trim_code": _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level),
+    }
+
+
 def search_trace(directory):
     """Lines of the stage log that show the wait on bias_ok and each code of the search."""
     columns = ["time", "rstn", "ready", "done", "clk"] + TRIM_COLUMNS

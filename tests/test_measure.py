@@ -197,6 +197,28 @@ def test_stage_reduction(tmp_path, offset, code):
     assert figures["power_mw"] == pytest.approx(1.0)
 
 
+def truncate(directory, stop):
+    path = Path(directory) / "stage.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= stop]) + "\n")
+
+
+@pytest.mark.parametrize("offset, code", [(120e-6, 131), (-80e-6, 96)])
+def test_calibration_record_ends_before_the_steps(tmp_path, offset, code):
+    synthetic_stage(tmp_path, offset, code)
+    truncate(tmp_path, 1.75e-6)
+    figures = measure.calibration(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(offset * 1e6, rel=1e-3)
+    assert figures["trim_code"] == code
+
+
+def test_calibration_record_needs_two_conversions_after_done(tmp_path):
+    synthetic_stage(tmp_path, 50e-6, 127)
+    truncate(tmp_path, 1.35e-6)
+    with pytest.raises(MeasureError, match="fewer than two conversions"):
+        measure.calibration(tmp_path)
+
+
 def test_search_trace_lists_the_codes_in_order(tmp_path):
     step = 1e-9
     times = [index * step for index in range(1501)]

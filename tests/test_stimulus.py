@@ -17,7 +17,7 @@ def load_generator():
     return module
 
 
-@pytest.mark.parametrize("bench", ["stage", "untrimmed", "powerup", "held"])
+@pytest.mark.parametrize("bench", ["stage", "untrimmed", "drift_hot", "powerup", "held"])
 def test_committed_stimulus_is_current(bench):
     phases = load_generator()
     assert (BENCH / f"{bench}_stimulus.inc").read_text() == phases.stimulus(bench)

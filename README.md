@@ -64,6 +64,11 @@ the figure of every row at each corner and mismatch sample.
 | LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 12.8 um | layout_rules, GDS of the core, CI |
 | Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the core, CI |
 | Drawn core DRC and LVS | clean | 0 errors, match | signoff run of the core's configuration, CI |
+| Offset after calibration, 1000 draws | within 200 uV | worst 80.0 to 121.4 uV | model, five corners, CI |
+| Model against transistors, settled output | within 2 mV | 0.18 to 0.29 mV | model, five corners, extracted core, CI |
+| Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
+| Routing violations, setup and hold slack | 0, at least 0 ns | 0, 78.5 ns, 0.137 ns | flow, slow and fast Liberty with a 5% derate, CI |
+| Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
 
 Rows marked (own) are the project's rows on blocks and layout. The block
 rows are printed and gate nothing, and the two layout rows gate the stage
@@ -74,10 +79,11 @@ Both power-up cases end with done high and the offset within 200 uV at typ,
 slow_cold and fast_hot (powerup, extracted core), and every block row and
 every stage row is met at the crossings (make crossings, extracted core).
 
-The rows on the real-number model, the logic bench and the OpenROAD flow
-of the logic are given in the datasheet, doc/datasheet.rst, which
-`make datasheet` writes from the last sign-off run. The stage bench run
-time (section 7) is missed and stands on signoff/pending.
+The datasheet, doc/datasheet.rst, gives every row with its figure, the
+offsets before and after trim, the linearity, the noise estimates and the
+start-up rule, and `make datasheet` writes it from the last sign-off run.
+The stage bench run time (section 7) is missed and stands on
+signoff/pending.
 
 ## 3. Operation
 
