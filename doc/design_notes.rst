@@ -267,10 +267,18 @@ bench 20 ns.
 The next clean-clone run took 31.4 minutes, 27.8 for the rows and 3.3 for
 the faults. Its rows were bound by the drift bench, whose last two samples
 started only when the other eight had finished and ran alone for the last
-six minutes. The drift bench is now listed first, its calibration record
-ends at 14.71 us, after the two zero-input conversions that it reads and
-before the input steps, and the switch bench takes a 2 ns step limit, which
-gave the same figures as 1 ns at typ and slow_cold.
+six minutes. The drift bench's calibration record now ends at 14.71 us,
+after the two zero-input conversions that it reads and before the input
+steps, and the switch bench takes a 2 ns step limit, which gave the same
+figures as 1 ns at typ and slow_cold. The drift bench was also listed first
+in the configuration, which did not change when its runs started, so it is
+back in its place.
+
+The third clean-clone run, on the commit that made these changes, took
+29.2 minutes, 25.9 for the rows and 3.0 for the faults, with every row met
+and the drift figure back at -98.2 to +104.6 uV. signoff starts the benches
+in the order of the rows of the specification, so the drift bench still
+starts after the untrimmed bench, and the margin to 30 minutes is small.
 
 4. Mismatch
 ===========

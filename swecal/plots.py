@@ -151,8 +151,8 @@ def offset_histogram(draws, values, path, untrimmed_samples=None):
     for value in transistor:
         after.axvline(value, color="#d62728", linewidth=0.8)
     after.set_xlabel("offset after trim (uV)")
-    before.set_title(f"Before trim, {len(untrimmed)} model draws", fontsize=10)
-    after.set_title("After trim, red lines are transistor samples", fontsize=10)
+    before.set_title(f"Before trim, typ, {len(untrimmed)} model draws", fontsize=10)
+    after.set_title("After trim, typ, red lines are transistor samples", fontsize=10)
     _save(figure, path)
 
 
