@@ -41,9 +41,23 @@ def expand(text):
     return "\n".join(lines)
 
 
-def deck(source, header, netlist):
-    """A bench deck made runnable by hand, as signoff assembles one."""
-    lines = expand(source.read_text()).splitlines()
+def netlist_cells(text):
+    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
+
+
+def deck(source, header, netlist, cells=frozenset()):
+    """A bench deck made runnable by hand, as signoff assembles one.
+
+    Includes that only define cells already in the netlist are dropped, as
+    signoff drops a deck's own copies of the cells.
+    """
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line)
+        defined = netlist_cells((ROOT / match.group(1)).read_text()) if match else set()
+        if not defined or not defined <= cells:
+            lines.append(line)
+    lines = expand("\n".join(lines)).splitlines()
     return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
 
 

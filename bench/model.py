@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drift import expand, simulate  # noqa: E402
+from drift import deck, netlist_cells, simulate  # noqa: E402
 from swecal import measure, model_fit, noise  # noqa: E402
 from swecal.waveform import MeasureError, read_table  # noqa: E402
 
@@ -48,22 +48,6 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-
-def netlist_cells(text):
-    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
-
-
-def deck(source, header, netlist, cells):
-    """A bench deck as signoff assembles one, without its own copies of the cells."""
-    lines = []
-    for line in Path(source).read_text().splitlines():
-        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line)
-        defined = netlist_cells((ROOT / match.group(1)).read_text()) if match else set()
-        if not defined or not defined <= cells:
-            lines.append(line)
-    lines = expand("\n".join(lines)).splitlines()
-    return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
-
 
 def with_probes(text, probes):
     """The deck with operating-point probes echoed right after its first op."""

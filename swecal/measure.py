@@ -60,6 +60,16 @@ def dc_gain_db(frequencies, real, imaginary):
     return 20 * math.log10(magnitude)
 
 
+def unwrapped_phases(gains):
+    """Phases of complex gains in degrees, without jumps of 360 degrees."""
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for gain in gains[1:]:
+        step = math.degrees(cmath.phase(gain)) - phases[-1]
+        step -= 360 * round(step / 360)
+        phases.append(phases[-1] + step)
+    return phases
+
+
 def phase_margin(frequencies, real, imaginary):
     """Phase margin of a loop gain given with its negative sign taken out.
 
@@ -76,11 +86,7 @@ def phase_margin(frequencies, real, imaginary):
     if abs(math.degrees(cmath.phase(gains[0]))) > 45:
         raise MeasureError("loop gain is not positive at the lowest frequency (sign or break point)")
 
-    phases = [math.degrees(cmath.phase(gains[0]))]
-    for gain in gains[1:]:
-        step = math.degrees(cmath.phase(gain)) - phases[-1]
-        step -= 360 * round(step / 360)
-        phases.append(phases[-1] + step)
+    phases = unwrapped_phases(gains)
 
     for index in range(1, len(points)):
         before, after = abs(gains[index - 1]), abs(gains[index])
@@ -203,24 +209,27 @@ def stage(directory):
     }
 
 
-def calibration(directory):
-    """Trim code and zero-input offset of a stage record that ends before the input steps."""
-    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done"] + TRIM_COLUMNS
-    table = read_table(Path(directory) / "stage.dat", columns)
+def _after_calibration(table, done, level):
+    """Zero-input offset of the last two conversions after done, and the code kept at done."""
     times = table["time"]
-
-    reset_release = _first_rise(times, table["rstn"])
-    done = _first_rise(times, table["done"], after=reset_release)
     phases = [pair for pair in _amplify_phases(table) if pair[0] > done + 200e-9]
     if len(phases) < 2:
         raise MeasureError("fewer than two conversions after done")
     ends = [fall - SAMPLE_BEFORE_EDGE for _, fall in phases[-2:]]
+    offset = input_referred_offset(times, table["vdiff"], ends)
+    code = _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level)
+    return offset, code
 
-    level = 0.5 * max(table["rstn"])
-    return {
-        "offset_uv": input_referred_offset(times, table["vdiff"], ends) * 1e6,
-        "trim_code": _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level),
-    }
+
+def calibration(directory):
+    """Trim code and zero-input offset of a stage record that ends before the input steps."""
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done"] + TRIM_COLUMNS
+    table = read_table(Path(directory) / "stage.dat", columns)
+
+    reset_release = _first_rise(table["time"], table["rstn"])
+    done = _first_rise(table["time"], table["done"], after=reset_release)
+    offset, code = _after_calibration(table, done, 0.5 * max(table["rstn"]))
+    return {"offset_uv": offset * 1e6, "trim_code": code}
 
 
 def search_trace(directory):
@@ -287,12 +296,7 @@ def powerup(directory):
     codes = [code for _, code in _code_changes(table, reset_release, level)]
     starts = sum(1 for before, after in zip(codes, codes[1:]) if (before, after) == (127, 128))
 
-    phases = [pair for pair in _amplify_phases(table) if pair[0] > done + 200e-9]
-    if len(phases) < 2:
-        raise MeasureError("fewer than two conversions after done")
-    ends = [fall - SAMPLE_BEFORE_EDGE for _, fall in phases[-2:]]
-    offset = input_referred_offset(times, table["vdiff"], ends)
-    code = _trim_code([value_at(times, table[name], done + 20e-9) for name in TRIM_COLUMNS], level)
+    offset, code = _after_calibration(table, done, level)
 
     return {
         "offset_uv": offset * 1e6,

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import cmath
 import csv
 import math
 import sys
@@ -89,10 +88,7 @@ def loop_gain(run, path):
     points = sorted(zip(table["frequency"], table["loop_re"], table["loop_im"]))
     frequencies = [frequency for frequency, _, _ in points]
     gains = [complex(real, imaginary) for _, real, imaginary in points]
-    phases = [math.degrees(cmath.phase(gains[0]))]
-    for gain in gains[1:]:
-        step = math.degrees(cmath.phase(gain)) - phases[-1]
-        phases.append(phases[-1] + step - 360 * round(step / 360))
+    phases = measure.unwrapped_phases(gains)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     upper.semilogx(frequencies, [20 * math.log10(abs(gain)) for gain in gains], color="#1f77b4")
