@@ -279,6 +279,11 @@ The third clean-clone run, on the commit that made these changes, took
 and the drift figure back at -98.2 to +104.6 uV. signoff starts the benches
 in the order of the rows of the specification, so the drift bench still
 starts after the untrimmed bench, and the margin to 30 minutes is small.
+The next clean-clone run, after a refactor of the scripts that left every
+deck the same byte for byte, took 32.4 minutes, 28.8 for the rows and 3.3
+for the faults, with 229 CPU minutes against 211. Run to run the machine
+varies by about three minutes, so the 30-minute target is not held, and it
+stands on signoff/pending.
 
 4. Mismatch
 ===========

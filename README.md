@@ -198,8 +198,8 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 typ, extracted core, with other runs sharing the machine), against a
 target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
 with an empty HOME) took 29.2 minutes on the 8 cores of the design
-machine, against a target of 30 minutes, of which 25.9 minutes went to the
-stage's rows and 3.0 to its planted faults.
+machine on commit 4ab9890 and 32.4 minutes on the next run with the same
+decks, against a target of 30 minutes, which is therefore still open.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
