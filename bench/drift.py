@@ -16,7 +16,9 @@ from swecal import measure  # noqa: E402
 from swecal.waveform import MeasureError  # noqa: E402
 
 CALIBRATION_TEMP = 27
-CALIBRATION_END  = "14.71u"
+# The record ends after the conversions at 12.8 and 13.0 us, the last two
+# that it reads, which start at least 0.35 us after done in every stage run
+CALIBRATION_END  = "13.11u"
 HOT_TEMP         = 125
 TRIM_NODES       = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 

@@ -9,8 +9,9 @@ swecal held: two conversions at a held trim code, -vin then +vin
 .param vin=0.5
 
 * The charge tolerance is raised tenfold, because the many small internal
-* nodes of the kit's MOS models hold the step short at every phase edge
-.option reltol=1e-4 chgtol=1e-13
+* nodes of the kit's MOS models hold the step short at every phase edge.
+* Trapezoidal integration, as in the stage bench (design notes, section 3.8).
+.option method=trap reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
 * Supplies and reference

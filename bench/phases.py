@@ -16,12 +16,15 @@ CLOCK_SKEW = 50e-9
 
 # Stimulus per bench: reset release, first conversion, input steps, short-step windows
 SCHEDULES = {
+    # done rose at 12.05 to 12.45 us in every stage run at the corners and
+    # samples, so the zero-input conversions at 13.4 and 13.6 us come 0.95 us
+    # or more after it
     "stage": {
         "reset_release": 0.5e-6,
-        "first_period": 14.0e-6,
+        "first_period": 13.0e-6,
         "periods": 5,
         "stretch": 1.0e-6,
-        "inputs": [(14.65e-6, -0.5), (14.85e-6, 0.5)],
+        "inputs": [(13.65e-6, -0.5), (13.85e-6, 0.5)],
         "startup_grids": [(0.5e-6, 2.0e-6, 2e-9)],
         "settle_grid": (100e-9, 0.5e-9),
     },

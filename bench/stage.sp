@@ -9,8 +9,11 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models held the step near 0.3 ns at every phase
-* edge. reltol stays at 1e-4, since 1e-3 stopped the solver at fast_cold.
-.option reltol=1e-4 chgtol=1e-13
+* edge. reltol stays at 1e-4, since 1e-3 stopped the solver at fast_cold
+* and turned the first decision of the search at slow_cold. Trapezoidal
+* integration in place of gear took about a tenth off the run time with the
+* same codes (design notes, section 3.8).
+.option method=trap reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -39,7 +42,7 @@ set xtrtol=7
 * The step limit is 20 ns. The grid source of the stimulus holds it to 2 ns
 * while the bias and the common mode start, where longer steps stopped the
 * solver in a mismatch sample, and to 0.5 ns while the last step settles.
-tran 0.5n 16.11u 0 20n uic
+tran 0.5n 15.11u 0 20n uic
 let vdiff = v(outp) - v(outn)
 let phi2 = v(phi2_src)
 let clk = v(clk)

@@ -7,8 +7,9 @@ swecal untrimmed: zero-input offset with the trim held at mid-scale
 .include $ROOT/bench/untrimmed_stimulus.inc
 
 * The charge tolerance is raised tenfold, because the many small internal
-* nodes of the kit's MOS models hold the step short at every phase edge
-.option reltol=1e-4 chgtol=1e-13
+* nodes of the kit's MOS models hold the step short at every phase edge.
+* Trapezoidal integration, as in the stage bench (design notes, section 3.8).
+.option method=trap reltol=1e-4 chgtol=1e-13
 
 * ---------------------------------------------------------------------------
 * Supplies and reference

@@ -285,6 +285,70 @@ for the faults, with 229 CPU minutes against 211. Run to run the machine
 varies by about three minutes, so the 30-minute target is not held, and it
 stands on signoff/pending.
 
+3.8 Solver and record of the whole-circuit benches
+--------------------------------------------------
+
+ngspice's own count (rusage) of the stage run at typ showed 82,463 Newton
+iterations over 23,042 time points, of which 4,004 were rejected, and 81%
+of the time in the device load: about 2.8 ms an iteration for some 660 kit
+MOS models. Solver settings were run on the deck of the last CI run (stage,
+typ, extracted core, one thread each, four runs side by side, full 16.11 us
+record):
+
+==========================================================  ========  ==========
+Setting                                                     Run time  Offset
+==========================================================  ========  ==========
+gear, reltol=1e-4, chgtol=1e-13 (as it was)                 4.7 min   21.13 uV
+gear, abstol=1e-10, vntol=1e-5                              4.6 min   21.13 uV
+trapezoidal                                                 4.2 min   21.22 uV
+gear, reltol=3e-4                                           3.8 min   21.14 uV
+trapezoidal, reltol=3e-4                                    3.1 min   20.92 uV
+gear, reltol=3e-4, chgtol=3e-13, abstol=1e-10, vntol=1e-5   3.0 min   21.91 uV
+trapezoidal, reltol=3e-4, abstol=1e-10, vntol=1e-5          2.8 min   20.91 uV
+trapezoidal, reltol=1e-3, abstol=1e-10, vntol=1e-5          2.3 min   21.82 uV
+chgtol=1e-12 (gear or trapezoidal), chgtol=3e-13 with       stopped   --
+trapezoidal and reltol=3e-4
+==========================================================  ========  ==========
+
+Settings not named keep reltol=1e-4 and chgtol=1e-13. The larger charge
+tolerances stopped with "timestep too small" at 5.4 us. In an earlier pair
+of runs with two threads each, the KLU solver took 6% longer than the
+default one. The fastest setting was run at all five corners and ten
+samples: it stopped the solver at slow_hot, fast_cold and in five samples,
+and at slow_cold it turned the first decision of the search, which ended
+on code 130 with -232.5 uV against code 127 and +20.3 uV. A decision that
+turns on a residual of a few tens of microvolts needs the Newton tolerance
+of reltol=1e-4, so reltol stays there. The settings with reltol=3e-4 were
+run at typ only and are not taken.
+
+Trapezoidal integration with reltol=1e-4 ran at the five corners and ten
+samples with the same trim code in every run as the last CI run, offsets
+within 0.75 uV and settled outputs within 5 uV of it (stage, all corners
+and samples, extracted core, signoff sim, with the last amplify phase cut
+to 0.4 us in that run and put back to 1 us after; the typ run with 1 us
+gave the same offset and settled output). The whole-circuit benches
+(stage, untrimmed, held, and the drift decks built from them) use it; the
+power-up bench of make powerup was not run again and keeps gear. The
+untrimmed sigma came out at 0.8338 mV against 0.834, and the drift at
+-99.0 to +104.7 uV against -98.2 to +104.6 (untrimmed and drift, typ,
+twenty and ten samples, signoff sim); the held run of the model bench
+gave 0.99933 V against 0.99934 (model, typ, signoff sim).
+
+The records were shortened where nothing was read. The calibration ends at
+12.05 to 12.45 us in every stage run, and the stage bench waited until
+14.4 us for its first zero-input conversion; it now reads the conversions
+at 13.4 and 13.6 us, which moved no offset by more than the solver change
+did, and keeps the 1 us amplify phase on which the settling is read. The
+drift bench reads its 27 C offset from the conversions at 12.8 and 13.0 us
+and ends its record at 13.11 us; the base offsets came out within 0.05 uV
+of the stage bench's at 13.4 and 13.6 us. With eight runs side by side, a
+drift sample took 3.5 minutes of calibration and 1.2 of hot run against
+5.5 and 1.6 in the last CI run, and an untrimmed sample about 1 minute.
+
+The stage run at typ alone took 254 s (signoff sim of the stage at typ, as
+make typ runs it), against 4.9 minutes before; the 3-minute target stays
+open on signoff/pending.
+
 4. Mismatch
 ===========
 
