@@ -349,6 +349,13 @@ The stage run at typ alone took 254 s (signoff sim of the stage at typ, as
 make typ runs it), against 4.9 minutes before; the 3-minute target stays
 open on signoff/pending.
 
+The clean-clone CI run on the commit that made these changes (befd8a0)
+took 23.1 minutes, 20.1 for the rows and 2.7 for the faults, with 169 CPU
+minutes against 229, and both configurations passed. Under CI's load a
+stage run took 4.2 minutes on average against 5.7, and a drift sample 4.5
+against 7.1. The 30-minute target is met, and its row is off the pending
+list.
+
 4. Mismatch
 ===========
 

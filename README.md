@@ -194,12 +194,12 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
-`make typ` took 4.9 minutes on one thread on the design machine (stage,
-typ, extracted core, with other runs sharing the machine), against a
-target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
-with an empty HOME) took 29.2 minutes on the 8 cores of the design
-machine on commit 4ab9890 and 32.4 minutes on the next run with the same
-decks, against a target of 30 minutes, which is therefore still open.
+`make typ` took 4.2 minutes on one thread on the design machine (stage,
+typ, extracted core, nothing else running), against a target of 3
+minutes, which is still open. CI (`.ci/run` on a clean clone with an
+empty HOME) took 23.1 minutes on the 8 cores of the design machine on
+commit befd8a0, against a target of 30 minutes. The solver settings and
+records behind these times are in the design notes, section 3.8.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
