@@ -23,12 +23,17 @@ HOT_TEMP         = 125
 TRIM_NODES       = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
+def replace_once(pattern, replacement, text, missing):
+    """text with the one match of pattern replaced; MeasureError(missing) unless there is exactly one."""
+    text, count = re.subn(pattern, replacement, text)
+    if count != 1:
+        raise MeasureError(missing)
+    return text
+
+
 def header_at(header, temperature):
     """The corner header with its temperature replaced."""
-    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature}", header, flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError("header has no single .temp line")
-    return text
+    return replace_once(r"(?m)^\.temp\s+\S+", f".temp {temperature}", header, "header has no single .temp line")
 
 
 def expand(text):
@@ -66,30 +71,22 @@ def deck(source, header, netlist, cells=frozenset()):
 def calibration_deck(header, netlist):
     """The stage bench, ended after its zero-input conversions and before the input steps."""
     text = deck(ROOT / "bench" / "stage.sp", header, netlist)
-    text, count = re.subn(r"(?m)^tran 0\.5n \S+ 0 20n uic$", f"tran 0.5n {CALIBRATION_END} 0 20n uic", text)
-    if count != 1:
-        raise MeasureError("stage bench has no single tran line to end early")
-    return text
+    return replace_once(r"(?m)^tran 0\.5n \S+ 0 20n uic$", f"tran 0.5n {CALIBRATION_END} 0 20n uic", text,
+                        "stage bench has no single tran line to end early")
 
 
 def forced_deck(code, header, netlist):
     """The untrimmed bench with the trim inputs tied to a given code, on the longer hot record."""
     text = deck(ROOT / "bench" / "untrimmed.sp", header, netlist)
-    text, count = re.subn(r"(?m)^(\.include \S+/bench/)untrimmed_stimulus\.inc$", r"\g<1>drift_hot_stimulus.inc", text)
-    if count != 1:
-        raise MeasureError("untrimmed bench has no single stimulus include to lengthen")
-    text, count = re.subn(r"(?m)^tran 0\.5n \S+ 0 2n uic$", "tran 0.5n 4.01u 0 2n uic", text)
-    if count != 1:
-        raise MeasureError("untrimmed bench has no single tran line to lengthen")
+    text = replace_once(r"(?m)^(\.include \S+/bench/)untrimmed_stimulus\.inc$", r"\g<1>drift_hot_stimulus.inc", text,
+                        "untrimmed bench has no single stimulus include to lengthen")
+    text = replace_once(r"(?m)^tran 0\.5n \S+ 0 2n uic$", "tran 0.5n 4.01u 0 2n uic", text,
+                        "untrimmed bench has no single tran line to lengthen")
     for bit, node in enumerate(reversed(TRIM_NODES)):
         level = "dvdd_src" if (code >> bit) & 1 else "0"
-        text, count = re.subn(rf"^(r\w+\s+{node}\s+)\S+(\s+1k)$", rf"\g<1>{level}\g<2>", text, flags=re.MULTILINE)
-        if count != 1:
-            raise MeasureError(f"untrimmed bench has no single tie for {node}")
-    text, count = re.subn(r"^(rrnd\s+round\s+)\S+", r"\g<1>0", text, flags=re.MULTILINE)
-    if count != 1:
-        raise MeasureError("untrimmed bench has no single tie for round")
-    return text
+        text = replace_once(rf"(?m)^(r\w+\s+{node}\s+)\S+(\s+1k)$", rf"\g<1>{level}\g<2>", text,
+                            f"untrimmed bench has no single tie for {node}")
+    return replace_once(r"(?m)^(rrnd\s+round\s+)\S+", r"\g<1>0", text, "untrimmed bench has no single tie for round")
 
 
 def simulate(directory, name, text):

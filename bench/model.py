@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drift import deck, netlist_cells, simulate  # noqa: E402
+from drift import deck, netlist_cells, replace_once, simulate  # noqa: E402
 from swecal import measure, model_fit, noise  # noqa: E402
 from swecal.waveform import MeasureError, read_table  # noqa: E402
 
@@ -63,10 +63,8 @@ def with_probes(text, probes):
 
 def held_deck(header, netlist, cells, level):
     text = deck(ROOT / "bench" / "held.sp", header, netlist, cells)
-    text, count = re.subn(r"(?m)^\.param vin=\S+$", f".param vin={level:.9g}", text)
-    if count != 1:
-        raise MeasureError("held bench has no single .param vin line")
-    return text
+    return replace_once(r"(?m)^\.param vin=\S+$", f".param vin={level:.9g}", text,
+                        "held bench has no single .param vin line")
 
 
 def run(directory, name, text):
@@ -166,16 +164,11 @@ def without_carries(text):
     slow_cold, so the carry codes, which only the DNL figure uses, are left
     out of the model's copy. That halves its run time.
     """
-    text, count = re.subn(r"(?m)^(foreach c 0 1 2 4 8 16 32 64 128 255)( \d+)+$", r"\1", text)
-    if count != 1:
-        raise MeasureError("DAC deck has no single code loop with carry codes")
-    text, count = re.subn(r"(?ms)^\* DNL at the carries.*?^echo \"info carry dnl[^\n]*\n", "", text)
-    if count != 1:
-        raise MeasureError("DAC deck has no single carry DNL block")
-    text, count = re.subn(r'(?m)^\s*echo "dnl_lsb = \$&dnl"\n', "", text)
-    if count != 1:
-        raise MeasureError("DAC deck has no single dnl_lsb line")
-    return text
+    text = replace_once(r"(?m)^(foreach c 0 1 2 4 8 16 32 64 128 255)( \d+)+$", r"\1", text,
+                        "DAC deck has no single code loop with carry codes")
+    text = replace_once(r"(?ms)^\* DNL at the carries.*?^echo \"info carry dnl[^\n]*\n", "", text,
+                        "DAC deck has no single carry DNL block")
+    return replace_once(r'(?m)^\s*echo "dnl_lsb = \$&dnl"\n', "", text, "DAC deck has no single dnl_lsb line")
 
 
 def fit_transfer(work, header, netlist, cells):
