@@ -328,11 +328,12 @@ and samples, extracted core, signoff sim, with the last amplify phase cut
 to 0.4 us in that run and put back to 1 us after; the typ run with 1 us
 gave the same offset and settled output). The whole-circuit benches
 (stage, untrimmed, held, and the drift decks built from them) use it; the
-power-up bench of make powerup was not run again and keeps gear. The
-untrimmed sigma came out at 0.8338 mV against 0.834, and the drift at
--99.0 to +104.7 uV against -98.2 to +104.6 (untrimmed and drift, typ,
-twenty and ten samples, signoff sim); the held run of the model bench
-gave 0.99933 V against 0.99934 (model, typ, signoff sim).
+power-up bench of make powerup was not run again and keeps gear, and the
+linearity record (make linearity, held bench) was made with gear and was
+not run again. The untrimmed sigma came out at 0.8338 mV against 0.834,
+and the drift at -99.0 to +104.7 uV against -98.2 to +104.6 (untrimmed
+and drift, typ, twenty and ten samples, signoff sim); the held run of the
+model bench gave 0.99933 V against 0.99934 (model, typ, signoff sim).
 
 The records were shortened where nothing was read. The calibration ends at
 12.05 to 12.45 us in every stage run, and the stage bench waited until

@@ -36,8 +36,9 @@ The OTA core is drawn, and its extracted netlist (capacitance only) is
 simulated wherever a bench holds it. The other blocks are simulated from
 their schematics with estimated wire loads between blocks. The table gives
 each row of the specification with its latest figure and the run that made
-it. "CI" is the clean-clone run of `.ci/run`, whose sign-off report holds
-the figure of every row at each corner and mismatch sample.
+it. "CI" is the clean-clone run of `.ci/run` on commit befd8a0, whose
+sign-off report holds the figure of every row at each corner and mismatch
+sample; the run on 477c516, with the same decks, gave the same figures.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -47,7 +48,7 @@ the figure of every row at each corner and mismatch sample.
 | Settling of a 1 V step to 0.1% | at most 90 ns | 22.2 to 33.0 ns | stage, five corners, extracted core, CI |
 | Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, extracted core, CI |
 | Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, extracted core, CI |
-| Supply power | at most 2 mW | 1.005 mW | stage, typ, extracted core, CI |
+| Supply power | at most 2 mW | 1.006 mW | stage, typ, extracted core, CI |
 | Offset after calibration, mismatch | within 200 uV | -45.0 to +34.6 uV | stage, typ, 10 mismatch samples, extracted core, CI |
 | Trim code found, mismatch | not 0 or 255 | 102 to 135 | stage, typ, 10 mismatch samples, extracted core, CI |
 | Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 0.834 mV | untrimmed, typ, 20 mismatch samples, extracted core, CI |
@@ -55,7 +56,7 @@ the figure of every row at each corner and mismatch sample.
 | Loop phase margin, 200 fF | at least 60 deg | 82.6 to 84.9 deg | loop, five corners, extracted core, CI |
 | CM loop phase margin, worse load | at least 45 deg | 79.4 to 81.2 deg | cmfb_loop, five corners, extracted core, CI |
 | Bias start-up | at most 2000 ns | 6.5 to 14.9 ns | bias_startup, five corners, schematic, CI |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -98 to +105 uV | drift, typ, 10 mismatch samples, extracted core, CI |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -99 to +105 uV | drift, typ, 10 mismatch samples, extracted core, CI |
 | AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic, CI |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core, CI |
 | Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core, CI |
@@ -65,7 +66,7 @@ the figure of every row at each corner and mismatch sample.
 | Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the core, CI |
 | Drawn core DRC and LVS | clean | 0 errors, match | signoff run of the core's configuration, CI |
 | Offset after calibration, 1000 draws | within 200 uV | worst 80.0 to 121.4 uV | model, five corners, CI |
-| Model against transistors, settled output | within 2 mV | 0.18 to 0.29 mV | model, five corners, extracted core, CI |
+| Model against transistors, settled output | within 2 mV | 0.18 to 0.30 mV | model, five corners, extracted core, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
 | Routing violations, setup and hold slack | 0, at least 0 ns | 0, 78.5 ns, 0.137 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
