@@ -4,8 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from swecal import measure  # noqa: E402
+from swecal.decks import deck, header_at, replace_once, simulate  # noqa: E402
 from swecal.waveform import MeasureError  # noqa: E402
 
 CALIBRATION_TEMP = 27
@@ -21,51 +20,6 @@ CALIBRATION_TEMP = 27
 CALIBRATION_END  = "13.11u"
 HOT_TEMP         = 125
 TRIM_NODES       = ["trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
-
-
-def replace_once(pattern, replacement, text, missing):
-    """text with the one match of pattern replaced; MeasureError(missing) unless there is exactly one."""
-    text, count = re.subn(pattern, replacement, text)
-    if count != 1:
-        raise MeasureError(missing)
-    return text
-
-
-def header_at(header, temperature):
-    """The corner header with its temperature replaced."""
-    return replace_once(r"(?m)^\.temp\s+\S+", f".temp {temperature}", header, "header has no single .temp line")
-
-
-def expand(text):
-    """Deck text with $ROOT filled in, and project includes that use $ROOT written out."""
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line)
-        if match and "$ROOT" in (ROOT / match.group(1)).read_text():
-            lines += expand((ROOT / match.group(1)).read_text()).splitlines()
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def netlist_cells(text):
-    return set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
-
-
-def deck(source, header, netlist, cells=frozenset()):
-    """A bench deck made runnable by hand, as signoff assembles one.
-
-    Includes that only define cells already in the netlist are dropped, as
-    signoff drops a deck's own copies of the cells.
-    """
-    lines = []
-    for line in Path(source).read_text().splitlines():
-        match = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line)
-        defined = netlist_cells((ROOT / match.group(1)).read_text()) if match else set()
-        if not defined or not defined <= cells:
-            lines.append(line)
-    lines = expand("\n".join(lines)).splitlines()
-    return "\n".join([lines[0], header, f".include {netlist}"] + lines[1:]) + "\n"
 
 
 def calibration_deck(header, netlist):
@@ -87,27 +41,6 @@ def forced_deck(code, header, netlist):
         text = replace_once(rf"(?m)^(r\w+\s+{node}\s+)\S+(\s+1k)$", rf"\g<1>{level}\g<2>", text,
                             f"untrimmed bench has no single tie for {node}")
     return replace_once(r"(?m)^(rrnd\s+round\s+)\S+", r"\g<1>0", text, "untrimmed bench has no single tie for round")
-
-
-def simulate(directory, name, text):
-    directory.mkdir(parents=True, exist_ok=True)
-
-    # ngspice lowercases the d_cosim path, so the logic is linked into the run folder
-    def link(match):
-        alias = directory / "cosim_logic"
-        if not alias.is_symlink():
-            alias.symlink_to(match.group(1))
-        return 'sim_args=["./cosim_logic"]'
-
-    text = re.sub(r'sim_args=\["([^"]+)"\]', link, text)
-    (directory / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (directory / f"{name}.log").write_text(result.stdout)
-    failed = re.search(r"^\s*Error|Unable to open input file|mismatched XSPICE/co-simulator",
-                       result.stdout, flags=re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"{name}: ngspice failed, see {directory / (name + '.log')}")
 
 
 def main():

@@ -15,8 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from drift import deck, netlist_cells, replace_once, simulate  # noqa: E402
 from swecal import measure, model_fit, noise  # noqa: E402
+from swecal.decks import deck, netlist_cells, replace_once, simulate  # noqa: E402
 from swecal.waveform import MeasureError, read_table  # noqa: E402
 
 SEED         = 7
