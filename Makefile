@@ -17,13 +17,13 @@ RESET_TEST := build/rtl/swecal_ctrl_reset_tb
 MODEL    := model/swecal_stage.sv
 PHASES   := model/swecal_phases.sv
 HARNESS  := build/model/swecal_model_tb
-STIMULUS := bench/stage_stimulus.inc bench/untrimmed_stimulus.inc bench/drift_hot_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
+STIMULUS := bench/stage_stimulus.inc bench/background_stimulus.inc bench/untrimmed_stimulus.inc bench/drift_hot_stimulus.inc bench/powerup_stimulus.inc bench/held_stimulus.inc
 RECORDS  := bench/records.toml
 CROSSINGS := x_slow_cold_bcs,x_fast_hot_low,x_slow_hot_bcs,x_fast_hot_wcs
 BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay latch_check sc_switch
 
 .PHONY: typ corners mc test rtl rtl-check flow cosim harness stimulus signoff clean powerup crossings
-.PHONY: model linearity datasheet
+.PHONY: model linearity datasheet tracking
 
 # ---------------------------------------------------------------------------
 # Whole circuit
@@ -60,6 +60,16 @@ linearity: cosim gds harness
 
 powerup: cosim gds
 	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 --samples 0 -j 2 --out build/powerup
+
+# Model fits at 27 and 125 C, then the ramp between them with the background
+# off and on
+TRACKING := build/tracking
+
+tracking: cosim gds harness
+	$(SIGNOFF) sim $(RECORDS) tracking --corner typ --at temp=27,125 --samples 0 -j 1 --out $(TRACKING)
+	$(PYTHON) bench/tracking.py ramp --near $(TRACKING)/spec/tracking/typ_temp_27.0 \
+	    --far $(TRACKING)/spec/tracking/typ_temp_125.0 --out $(TRACKING)/ramp --jobs 3
+	cp $(TRACKING)/ramp/tracking.txt doc/tracking.txt
 
 # Every block bench at the four crossings, level_up also at its own, and the
 # whole stage at the three hot crossings at 3.0 V
@@ -109,6 +119,7 @@ rtl-check: $(TESTBENCH) $(RESET_TEST)
 
 stimulus:
 	$(PYTHON) bench/phases.py stage > bench/stage_stimulus.inc
+	$(PYTHON) bench/phases.py background > bench/background_stimulus.inc
 	$(PYTHON) bench/phases.py untrimmed > bench/untrimmed_stimulus.inc
 	$(PYTHON) bench/phases.py drift_hot > bench/drift_hot_stimulus.inc
 	$(PYTHON) bench/phases.py powerup > bench/powerup_stimulus.inc

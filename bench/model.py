@@ -33,6 +33,17 @@ KIT_MODELS   = "ihp-sg13g2/libs.tech/ngspice/models"
 BLOCK_JOBS   = 4
 SEARCH_JOBS  = 4
 
+# Background searches a draw with idle held high. A draw near a code
+# threshold moves between two codes from one search to the next, and a far
+# result needs a second, equal one to be kept, so the worst kept offset grows
+# with the count and then levels off. In trials of 64 searches on 1000 draws
+# (model, typ and fast_hot fits), the worst came in the 3rd search at typ
+# and in the 21st at fast_hot, and far results came about once in 1,000 to
+# 5,000 searches. Each search costs about 5 ms of harness time, and CI runs
+# this bench ten times, so the count is held to 8, which keeps the bench
+# within a minute of its length without background searches.
+SEARCHES     = 8
+
 # Design values, as no block bench here fits them. bias_ok rises at 2.00 to
 # 2.29 V of AVDD on a supply ramp (bias_startup, five corners).
 BIAS_AVDD    = 2.3
@@ -247,6 +258,52 @@ def harness(directory, name, arguments):
         raise MeasureError(f"model {name} failed, see {directory / (name + '.log')}")
 
 
+def search_chunks(directory, name, sets, arguments, far_sets=None, steps=False, jobs=SEARCH_JOBS):
+    """The harness over the draws in chunks, jobs of them side by side.
+
+    Each chunk writes NAME_<n>.txt, one row a draw, and NAME_steps_<n>.txt
+    where the arguments ask for steps. Both are joined in draw order into
+    NAME.txt and NAME_steps.txt, whose texts are returned.
+    """
+    for number in range(jobs):
+        chunk = sets[number::jobs]
+        (directory / f"{name}_draws_{number}.txt").write_text("".join(item.line() + "\n" for item in chunk))
+        if far_sets is not None:
+            far_chunk = far_sets[number::jobs]
+            (directory / f"{name}_far_{number}.txt").write_text("".join(item.line() + "\n" for item in far_chunk))
+
+    def one(number):
+        extra = [f"+draws={name}_draws_{number}.txt", f"+out={name}_{number}.txt"]
+        if steps:
+            extra.append(f"+background={name}_steps_{number}.txt")
+        if far_sets is not None:
+            extra.append(f"+far_draws={name}_far_{number}.txt")
+        harness(directory, f"{name}_{number}", arguments + extra)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for job in [pool.submit(one, number) for number in range(jobs)]:
+            job.result()
+
+    # Rows grouped by their draw's first number, then put in draw order
+    indices = {item.index for item in sets}
+    joined = {}
+    for suffix in ([""] + (["_steps"] if steps else [])):
+        groups = {}
+        for number in range(jobs):
+            path = directory / f"{name}{suffix}_{number}.txt"
+            for line in path.read_text().splitlines():
+                if not line.strip():
+                    continue
+                first = line.split()[0]
+                if not first.isdigit() or int(first) not in indices:
+                    raise MeasureError(f"{path}: row of no known draw {line!r}")
+                groups.setdefault(int(first), []).append(line)
+        text = "".join(line + "\n" for item in sets for line in groups.get(item.index, []))
+        (directory / f"{name}{suffix}.txt").write_text(text)
+        joined[suffix] = text
+    return joined[""], joined.get("_steps")
+
+
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
@@ -319,7 +376,8 @@ def fit(circuit, held_level=None):
 
 def write_params(directory, params, curve):
     directory.mkdir(parents=True, exist_ok=True)
-    notes = [f"corner {os.environ.get('SIGNOFF_CORNER', '')}, fitted by bench/model.py",
+    notes = [f"corner {os.environ.get('SIGNOFF_CORNER', '')} at {os.environ.get('SIGNOFF_TEMP', '')} C, "
+             "fitted by bench/model.py",
              "c_cal, c_refresh, c_amp, bias_avdd and bias_delay are design values"]
     (directory / "params.txt").write_text(model_fit.params_text(params, curve, notes))
 
@@ -335,41 +393,40 @@ def held_model(directory, levels):
     return [settled for _, _, settled in rows]
 
 
-def main():
-    circuit = Circuit()
+def fit_and_draw(circuit, held_level=None):
+    """The fit of the run's corner and its mismatch draws, both written to model/.
+
+    The draws take the same deviates at every corner and temperature, so a
+    draw of one index is the same die in every run.
+    """
     kit = Path(os.environ["PDK_ROOT"]) / KIT_MODELS
     coefficients = model_fit.kit_coefficients((kit / "sg13g2_moshv_mismatch.lib").read_text())
     dac = model_fit.dac_layout(model_fit.subckt_instances((ROOT / "circuit" / "trim_dac.spice").read_text(), "trim_dac"))
     latch = model_fit.latch_pair(model_fit.subckt_instances((ROOT / "circuit" / "latch.spice").read_text(), "latch"))
 
-    params, curve, table, trim, noise_figures, settled_transistor = fit(circuit, HELD_INPUT)
-
+    params, curve, table, trim, noise_figures, settled = fit(circuit, held_level)
     model = circuit.work / "model"
     write_params(model, params, curve)
 
-    # Mismatch draws
     setup = model_fit.Setup(coefficients, table, dac, trim["unit_gm_id"], trim["weights"], trim["round_lsb"],
                             trim["replica_id_gm"], trim["replica_span"], latch)
     sets = model_fit.draws(SEED, DRAWS, setup)
     (model / "draws.txt").write_text("".join(item.line() + "\n" for item in sets))
     circuit.step("draws")
+    return model, params, sets, noise_figures, settled
 
-    # The search in chunks, joined in draw order
-    chunks = [sets[start::SEARCH_JOBS] for start in range(SEARCH_JOBS)]
-    for number, chunk in enumerate(chunks):
-        (model / f"draws_{number}.txt").write_text("".join(item.line() + "\n" for item in chunk))
-    with ThreadPoolExecutor(max_workers=SEARCH_JOBS) as pool:
-        searches = [pool.submit(harness, model, f"search_{number}",
-                                ["+params=params.txt", f"+draws=draws_{number}.txt", f"+out=search_{number}.txt"])
-                    for number in range(SEARCH_JOBS)]
-        for search in searches:
-            search.result()
-    lines = {}
-    for number in range(SEARCH_JOBS):
-        for line in (model / f"search_{number}.txt").read_text().splitlines():
-            lines[int(line.split()[0])] = line
-    (model / "search.txt").write_text("".join(lines[item.index] + "\n" for item in sets if item.index in lines))
-    rows, missing = model_fit.read_search((model / "search.txt").read_text(), [item.index for item in sets])
+
+def main():
+    circuit = Circuit()
+    model, params, sets, noise_figures, settled_transistor = fit_and_draw(circuit, HELD_INPUT)
+
+    # Start-up search, then background searches with idle held high
+    indices = [item.index for item in sets]
+    search_text, steps_text = search_chunks(model, "search", sets,
+                                            ["+params=params.txt", f"+steps={SEARCHES}", "+idle=1"], steps=True)
+    rows, missing = model_fit.read_search(search_text, indices)
+    step_rows, step_missing = model_fit.read_steps(steps_text, indices)
+    background = model_fit.step_figures(step_rows, SEARCHES, SEARCHES)
     circuit.step("search")
     settled_model = held_model(model, [HELD_INPUT])[0]
     circuit.step("held model")
@@ -379,7 +436,18 @@ def main():
     if len(trimmed) < 2:
         raise MeasureError("fewer than two draws came back from the search")
 
+    # The start-up offset as the background rows read it, against the conversions
+    read_error = max(abs(step_rows[index][0].offset - rows[index][2]) for index in rows if index in step_rows)
+
     print(f"offset_worst_uv = {max(abs(value) for value in trimmed):.6g}")
+    print(f"background_worst_uv = {abs(background['worst_uv']):.6g}")
+    print(f"background_worst_draw = {background['worst_draw']}")
+    print(f"background_searches = {background['searches']}")
+    print(f"background_changes = {background['changes']}")
+    print(f"background_moved_draws = {background['moved_draws']}")
+    print(f"far_results_refused = {background['far_refused']}")
+    print(f"far_results_taken = {background['far_taken']}")
+    print(f"background_read_error_uv = {read_error:.6g}")
     print(f"settled_error_mv = {abs(settled_model - settled_transistor) * 1e3:.6g}")
     print(f"untrimmed_sigma_mv = {statistics.stdev(untrimmed) * 1e-3:.6g}")
     print(f"trimmed_sigma_uv = {statistics.stdev(trimmed):.6g}")
@@ -400,8 +468,10 @@ def main():
     print(f"c_amp_ff = {params['c_amp'] * 1e15:.6g}")
     for name, value in noise_figures.items():
         print(f"{name} = {value:.6g}")
-    if missing:
-        print(f"model: {len(missing)} draws have no search result, first {missing[0]}", file=sys.stderr)
+    if missing or step_missing:
+        first = (missing or step_missing)[0]
+        print(f"model: {len(set(missing) | set(step_missing))} draws have no search result, first {first}",
+              file=sys.stderr)
         return 1
     return 0
 

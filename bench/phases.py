@@ -28,6 +28,24 @@ SCHEDULES = {
         "startup_grids": [(0.5e-6, 2.0e-6, 2e-9)],
         "settle_grid": (100e-9, 0.5e-9),
     },
+    # After the warm start done rose at 4.05 to 4.45 us at the corners, so
+    # idle rises at 5.2 us and every corner starts its first slot at the
+    # edge of 5.25 us. The last slot ends at 13.25 us in the middle of an
+    # amplify phase, and busy falls in the middle of the phase that ends at
+    # 13.7 us, the shortest recovery that the busy tail allows. idle falls
+    # at 13.4 us, between the end of the search and the next slot allowed
+    # at 13.85 us.
+    "background": {
+        "reset_release": 0.5e-6,
+        "first_period": 13.0e-6,
+        "periods": 5,
+        "stretch": 1.0e-6,
+        "inputs": [(13.65e-6, -0.5), (13.85e-6, 0.5)],
+        "logic_inputs": {"code_load": [(2.0e-6, 1), (2.1e-6, 0)],
+                         "idle": [(5.2e-6, 1), (13.4e-6, 0)]},
+        "startup_grids": [(0.5e-6, 2.0e-6, 2e-9)],
+        "settle_grid": (100e-9, 0.5e-9),
+    },
     "untrimmed": {
         "reset_release": 0.5e-6,
         "first_period": 2.0e-6,
@@ -132,6 +150,10 @@ def stimulus(bench):
     if schedule["reset_release"] is not None:
         reset = [(schedule["reset_release"], 1)]
         text.append(format_pwl("rstn", ["rstn"], ramp_points(reset, 1), "dvdd", 50))
+
+    # Mode inputs of the logic that the bench drives itself
+    for name, edges in schedule.get("logic_inputs", {}).items():
+        text.append(format_pwl(name, [name], ramp_points(edges, 1), "dvdd", 50))
 
     # Input levels in units of a deck parameter where the schedule names one
     scale = schedule.get("input_scale")

@@ -6,6 +6,7 @@ swecal powerup: calibration from a supply ramp, or through a supply dip
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/powerup_stimulus.inc
 .include $ROOT/bench/stage_dut.inc
+.include $ROOT/bench/modes_off.inc
 
 .option reltol=1e-4 chgtol=1e-13
 

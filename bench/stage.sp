@@ -6,6 +6,7 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 .include $ROOT/circuit/swecal_analog.spice
 .include $ROOT/bench/stage_stimulus.inc
 .include $ROOT/bench/stage_dut.inc
+.include $ROOT/bench/modes_off.inc
 
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models held the step near 0.3 ns at every phase

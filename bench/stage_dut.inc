@@ -23,13 +23,19 @@ rinn   inn_src inn 500
 .model from_logic dac_bridge out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n
 
 ain   [bias_ok decision rstn clk] [d_bias_ok d_decision d_rstn d_clk] to_logic
-actrl [d_bias_ok d_decision d_rstn d_clk]
-+     [d_done d_bias_pd d_strobe d_cal_reset d_cal d_round
+amode [code_in7 code_in6 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 code_load recal idle]
++     [d_code_in7 d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0
++      d_code_load d_recal d_idle] to_logic
+actrl [d_code_in7 d_code_in6 d_code_in5 d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0
++      d_code_load d_recal d_idle d_bias_ok d_decision d_rstn d_clk]
++     [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_at_limit d_busy
++      d_done d_bias_pd d_strobe d_cal_reset d_cal d_round
 +      d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ctrl_model
 aout  [d_done d_bias_pd d_strobe d_cal_reset d_cal d_round
 +      d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 +     [done bias_pd strobe cal_reset cal round
 +      trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0] from_logic
+abusy [d_busy] [busy] from_logic
 
 * ---------------------------------------------------------------------------
 * Stage and its next-stage load

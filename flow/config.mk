@@ -26,18 +26,22 @@ export HOLD_SLACK_MARGIN        = 0.1
 # ---------------------------------------------------------------------------
 
 # The power ring needs a core of at least 100 um and 20 um to the die edge.
-# The core snaps inward to the rows, so it is drawn a little larger.
-export DIE_AREA                 = 0 0 150 150
-export CORE_AREA                = 20 20 130 130
+# The core snaps inward to the rows, so it is drawn a little larger. It is
+# sized for the 8,700 um2 of cells at the placement density below, because
+# the placer raises its target to the utilisation of a smaller core.
+export DIE_AREA                 = 0 0 190 190
+export CORE_AREA                = 20 20 170 170
 export PLACE_DENSITY            = 0.5
 
 # ---------------------------------------------------------------------------
 # Clock tree and routing
 # ---------------------------------------------------------------------------
 
-# Liberty's fanout limit of 8 binds the tree leaves too
+# Liberty's fanout limit of 8 binds the tree leaves too. At 100 um the tree
+# on a 110 um core had no buffer between its root and 16 leaf buffers, and
+# 50 um keeps a buffer level there.
 export CTS_CLUSTER_SIZE         = 8
-export CTS_BUF_DISTANCE         = 100
+export CTS_BUF_DISTANCE         = 50
 
 # The platform's tracks miss the cell grid. The empty FASTROUTE_TCL makes the
 # floorplan take ROUTING_LAYER_ADJUSTMENT instead of the platform's 0.05.

@@ -71,7 +71,11 @@ module swecal_stage (
     real scale = 1.0;
     real latch = 0.0;
 
+    // Count of parameter and curve changes, which voids the kept settled output
+    int revision = 0;
+
     function automatic bit set_parameter(input string name, input real value);
+        revision++;
         set_parameter = 1'b1;
         if      (name == "a0")         a0         = value;
         else if (name == "gm")         gm         = value;
@@ -101,6 +105,7 @@ module swecal_stage (
 
     function automatic bit add_curve_point(input real vout, input real ve);
         if (curve_points >= CURVE_LIMIT) return 1'b0;
+        revision++;
         curve_vout[curve_points] = vout;
         curve_ve[curve_points]   = ve;
         curve_points++;
@@ -145,13 +150,28 @@ module swecal_stage (
         return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
     endfunction
 
+    // First point from 1 up that reaches x, in ve or in vout, found by
+    // bisection because the settled output calls it some 60 times a phase
+    function automatic int point_reaching(input real x, input bit in_vout);
+        int low;
+        int high;
+        int middle;
+        low  = 1;
+        high = curve_points - 1;
+        while (low < high) begin
+            middle = (low + high) / 2;
+            if ((in_vout ? curve_vout[middle] : curve_ve[middle]) < x) low = middle + 1;
+            else                                                         high = middle;
+        end
+        return low;
+    endfunction
+
     // OTA DC output for input ve, clipped at the ends of the curve
     function automatic real curve_output(input real ve);
         int point;
         if (ve <= curve_ve[0]) return curve_vout[0];
         if (ve >= curve_ve[curve_points - 1]) return curve_vout[curve_points - 1];
-        point = 1;
-        while (curve_ve[point] < ve) point++;
+        point = point_reaching(ve, 1'b0);
         return interpolate(ve, curve_ve[point - 1], curve_ve[point],
                            curve_vout[point - 1], curve_vout[point]);
     endfunction
@@ -161,8 +181,7 @@ module swecal_stage (
         int point;
         if (vout <= curve_vout[0]) return curve_ve[0];
         if (vout >= curve_vout[curve_points - 1]) return curve_ve[curve_points - 1];
-        point = 1;
-        while (curve_vout[point] < vout) point++;
+        point = point_reaching(vout, 1'b1);
         return interpolate(vout, curve_vout[point - 1], curve_vout[point],
                            curve_ve[point - 1], curve_ve[point]);
     endfunction
@@ -192,11 +211,30 @@ module swecal_stage (
         return v - gain_ideal * vin - (v_res - curve_input(v)) / beta;
     endfunction
 
+    // The last bisection is kept, because every phase between two background
+    // searches asks for the same output again
+    int  kept_revision = -1;
+    int  kept_points   = -1;
+    real kept_vin;
+    real kept_v_res;
+    real kept_output;
+
     function automatic real settled_output(input real vin, input real v_res);
+        if (curve_points == 0) return (gain_ideal * vin + v_res / beta) / (1.0 + 1.0 / (a0 * beta));
+        if (revision != kept_revision || curve_points != kept_points || vin != kept_vin || v_res != kept_v_res) begin
+            kept_output   = bisect_output(vin, v_res);
+            kept_revision = revision;
+            kept_points   = curve_points;
+            kept_vin      = vin;
+            kept_v_res    = v_res;
+        end
+        return kept_output;
+    endfunction
+
+    function automatic real bisect_output(input real vin, input real v_res);
         real low;
         real high;
         real middle;
-        if (curve_points == 0) return (gain_ideal * vin + v_res / beta) / (1.0 + 1.0 / (a0 * beta));
 
         // balance rises with v, so bisect between the rails of the curve
         low  = curve_vout[0];
@@ -300,8 +338,12 @@ module swecal_stage (
     always @(negedge phi1e) if (cal === 1'b0) vin_held = inp - inn;
     always @(posedge cal) vin_held = 0.0;
 
+    // Cleared by a harness that reads no output, because the grid costs
+    // about a third of a background search
+    bit follow_output = 1'b1;
+
     always begin
-        wait (segment == SETTLE);
+        wait (segment == SETTLE && follow_output);
         #(OUTPUT_GRID);
         if (segment == SETTLE) drive(value_at($realtime));
     end

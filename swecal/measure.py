@@ -15,6 +15,9 @@ SETTLE_BAND = 1e-3
 SAMPLE_BEFORE_EDGE = 2e-9
 TRIM_COLUMNS = [f"trim{index}" for index in range(8)]
 HELD_AMPLIFY = 0.35e-6
+SLOT_CYCLES = 10
+LONG_AMPLIFY = 0.5e-6
+EDGE_MARGIN = 20e-9
 
 
 # ---------------------------------------------------------------------------
@@ -309,6 +312,100 @@ def powerup(directory):
     }
 
 
+def _background_searches(table, after, level):
+    """End time, trial code and result of each background search that ended after a time.
+
+    A search ends where cal falls after a whole slot whose trial code is odd,
+    which is the slot of bit 0. Its result is the trial with bit 0 set to the
+    decision registered at the clock edge where cal falls.
+    """
+    times = table["time"]
+    rises = [edge for edge in crossings(times, table["cal"], level) if edge > after]
+    falls = [edge for edge in crossings(times, table["cal"], level, rising=False) if edge > after]
+    changes = _code_changes(table, after, level)
+    clock_edges = crossings(times, table["clk"], 0.5 * (min(table["clk"]) + max(table["clk"])))
+
+    searches = []
+    for fall in falls:
+        before = [when for when in rises if when < fall]
+        held = [(when, code) for when, code in changes if when < fall - EDGE_MARGIN]
+        if not before or not held:
+            continue
+        change, trial = held[-1]
+        start = max(before[-1], change)
+        if trial % 2 == 0 or cycles_between(times, table["clk"], start, fall) != SLOT_CYCLES:
+            continue
+        edge = max(when for when in clock_edges if when < fall)
+        decided = value_at(times, table["decision"], edge - 1e-9) > level
+        searches.append((fall, trial, (trial & ~1) | int(decided)))
+    return searches, rises
+
+
+def background(directory):
+    """Offset and settled output of the first conversions after a background search."""
+    columns = ["time", "vdiff", "phi2", "clk", "rstn", "done", "busy", "cal", "decision"] + TRIM_COLUMNS
+    table = read_table(Path(directory) / "background.dat", columns)
+    times = table["time"]
+    level = 0.5 * max(table["rstn"])
+
+    def code_at(when):
+        return _trim_code([value_at(times, table[name], when) for name in TRIM_COLUMNS], level)
+
+    reset_release = _first_rise(times, table["rstn"])
+    done = _first_rise(times, table["done"], after=reset_release)
+
+    # Warm start
+    early = {code for when, code in _code_changes(table, reset_release, level) if when < done - EDGE_MARGIN}
+    if len(early) > 1:
+        raise MeasureError("the trim code moved before done, so a start-up search ran instead of the warm start")
+    loaded = code_at(done + EDGE_MARGIN)
+
+    # Background search
+    searches, slot_starts = _background_searches(table, done + EDGE_MARGIN, level)
+    if not searches:
+        raise MeasureError("no background search ended in the record")
+    end, _, result = searches[-1]
+    late = [when for when in slot_starts if when > end]
+    if late:
+        raise MeasureError(f"a slot started at {late[0] * 1e6:.3f} us, after the background search")
+
+    busy_falls = [edge for edge in crossings(times, table["busy"], level, rising=False) if edge > end]
+    if not busy_falls:
+        raise MeasureError("busy never falls after the background search")
+    busy_fall = busy_falls[0]
+    busy_rises = [edge for edge in crossings(times, table["busy"], level) if edge > busy_fall]
+    if busy_rises:
+        raise MeasureError(f"busy rose again at {busy_rises[0] * 1e6:.3f} us, before the read conversions")
+
+    kept = code_at(busy_fall)
+    if kept != result:
+        raise MeasureError(f"kept code {kept} is not the search result {result}")
+
+    # Conversions after busy falls: zero input, then -0.5 V and the long +0.5 V phase
+    phases = _amplify_phases(table)
+    later = [index for index, (_, fall) in enumerate(phases) if fall > busy_fall]
+    if not later or later[0] > len(phases) - 3:
+        raise MeasureError("no zero-input conversion ends between the fall of busy and the input steps")
+    first = phases[later[0]]
+    rise, fall = phases[-1]
+    if fall - rise < LONG_AMPLIFY:
+        raise MeasureError(f"last amplify phase lasts {(fall - rise) * 1e9:.1f} ns, not the long final phase")
+
+    offset = input_referred_offset(times, table["vdiff"], [first[1] - SAMPLE_BEFORE_EDGE])
+    settled = value_at(times, table["vdiff"], fall - SAMPLE_BEFORE_EDGE)
+
+    return {
+        "offset_uv": offset * 1e6,
+        "settled_v": settled,
+        "trim_code": kept,
+        "loaded_code": loaded,
+        "searches": len(searches),
+        "cal_fall_us": end * 1e6,
+        "busy_fall_us": busy_fall * 1e6,
+        "read_us": (first[1] - SAMPLE_BEFORE_EDGE) * 1e6,
+    }
+
+
 def ota_ac(directory):
     table = read_table(Path(directory) / "ota_ac.dat", ["frequency", "gain_re", "gain_im"])
     return {"gain_db": dc_gain_db(table["frequency"], table["gain_re"], table["gain_im"])}
@@ -331,6 +428,7 @@ def cmfb_loop(directory):
 
 BENCHES = {
     "stage": stage,
+    "background": background,
     "untrimmed": untrimmed,
     "powerup": powerup,
     "held": held,

@@ -438,6 +438,42 @@ def draws(seed, count, setup):
     return [draw(rng, index, setup) for index in range(1, count + 1)]
 
 
+def read_draws(text):
+    """Draws from the text that Draw.line writes, with comment lines skipped."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 5 + BITS:
+                raise ValueError
+            values = [float(value) for value in fields[1:]]
+            item = Draw(int(fields[0]), values[0], values[1], values[2:2 + BITS], values[2 + BITS], values[3 + BITS])
+        except ValueError:
+            raise MeasureError(f"draws line {number}: unparsed {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"draws line {number}: non-finite value")
+        found.append(item)
+    if not found:
+        raise MeasureError("draws text holds no draw")
+    return found
+
+
+def same_dies(near, far):
+    """Fails unless two draw lists hold the same dies in the same order.
+
+    The latch term is a threshold difference alone, which no fit changes, so
+    it must be equal wherever the same deviates were drawn.
+    """
+    if [item.index for item in near] != [item.index for item in far]:
+        raise MeasureError("the two draw lists do not hold the same draws in the same order")
+    for first, second in zip(near, far):
+        if not math.isclose(first.latch, second.latch, rel_tol=1e-6, abs_tol=1e-12):
+            raise MeasureError(f"draw {first.index} has latch terms {first.latch:.6e} and {second.latch:.6e}, "
+                               "so the two lists are not the same dies")
+
+
 # ---------------------------------------------------------------------------
 # Harness files
 # ---------------------------------------------------------------------------
@@ -470,6 +506,80 @@ def read_search(text, indices):
             raise MeasureError(f"search output line {number}: non-finite offset")
         rows[index] = (code, untrimmed, trimmed)
     return rows, [index for index in indices if index not in rows]
+
+
+@dataclass
+class Step:
+    step: int
+    code: int
+    result: int         # -1 where no search ended
+    offset: float       # uV
+
+
+def read_steps(text, indices):
+    """Step rows of the harness by draw index, and the indices with no row.
+
+    Each draw begins with its start-up code at step 0, and its steps never
+    go back.
+    """
+    rows = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 5:
+                raise ValueError
+            index, step, code, result = (int(value) for value in fields[:4])
+            offset = float(fields[4])
+        except ValueError:
+            raise MeasureError(f"step output line {number}: unparsed {line!r}") from None
+        if index not in indices:
+            raise MeasureError(f"step output line {number}: unexpected draw {index}")
+        if not 0 <= code <= 255 or not -1 <= result <= 255 or step < 0:
+            raise MeasureError(f"step output line {number}: code, result or step out of range")
+        if not math.isfinite(offset):
+            raise MeasureError(f"step output line {number}: non-finite offset")
+        steps = rows.setdefault(index, [])
+        if (step == 0) != (not steps) or (steps and step < steps[-1].step):
+            raise MeasureError(f"step output line {number}: step {step} out of order for draw {index}")
+        steps.append(Step(step, code, result, offset))
+    return rows, [index for index in indices if index not in rows]
+
+
+def step_figures(rows, steps, searches):
+    """Worst offset, kept-code changes and far results over every draw.
+
+    Every draw must reach the last step with the given count of searches a
+    draw. A result two or more codes from the code kept before its search
+    is refused when the code stays, and taken when the code becomes it.
+    end_worst_uv is the largest magnitude among the last rows of the draws.
+    """
+    if not rows:
+        raise MeasureError("no draw has step rows")
+    figures = {"worst_uv": 0.0, "worst_draw": 0, "worst_step": 0, "end_worst_uv": 0.0, "searches": 0,
+               "changes": 0, "far_refused": 0, "far_taken": 0, "moved_draws": 0}
+    for index, draw_steps in sorted(rows.items()):
+        found = sum(1 for item in draw_steps if item.result >= 0 and item.step > 0)
+        if draw_steps[-1].step != steps or found != searches:
+            raise MeasureError(f"draw {index} ends at step {draw_steps[-1].step} after {found} searches, "
+                               f"not at step {steps} after {searches}")
+        for previous, item in zip(draw_steps, draw_steps[1:]):
+            if item.code != previous.code:
+                figures["changes"] += 1
+            if item.result >= 0 and abs(item.result - previous.code) >= 2:
+                if item.code == previous.code:
+                    figures["far_refused"] += 1
+                elif item.code == item.result:
+                    figures["far_taken"] += 1
+        if draw_steps[-1].code != draw_steps[0].code:
+            figures["moved_draws"] += 1
+        figures["end_worst_uv"] = max(figures["end_worst_uv"], abs(draw_steps[-1].offset))
+        figures["searches"] += found
+        for item in draw_steps:
+            if abs(item.offset) > abs(figures["worst_uv"]):
+                figures.update(worst_uv=item.offset, worst_draw=index, worst_step=item.step)
+    return figures
 
 
 def read_held(text):

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from swecal import measure
-from swecal.waveform import MeasureError, read_table
+from swecal.waveform import MeasureError, crossings, read_table
 
 FIGURE_SIZE = (6.4, 3.6)
 DPI         = 110
@@ -76,6 +76,49 @@ def step_settling(run, path):
     error.set_ylim(-5 * band, 5 * band)
     error.set_ylabel("error (mV), 0.1% dashed")
     error.set_xlabel("time after the rise of phi2 (ns)")
+    _save(figure, path)
+
+
+# ---------------------------------------------------------------------------
+# Last slot of a background search
+# ---------------------------------------------------------------------------
+
+def background_slot(run, path):
+    columns = ["time", "vdiff", "common", "phi2", "clk", "rstn", "done", "busy", "cal", "decision"]
+    table = read_table(Path(run) / "background.dat", columns + measure.TRIM_COLUMNS)
+    times = table["time"]
+    level = 0.5 * max(table["rstn"])
+    done = measure._first_rise(times, table["done"], after=measure._first_rise(times, table["rstn"]))
+    searches, _ = measure._background_searches(table, done + measure.EDGE_MARGIN, level)
+    if not searches:
+        raise MeasureError("no background search ended in the record")
+    end = searches[-1][0]
+    busy_fall = min(edge for edge in crossings(times, table["busy"], level, rising=False) if edge > end)
+    read = min(fall for _, fall in measure._amplify_phases(table) if fall > busy_fall) - measure.SAMPLE_BEFORE_EDGE
+    start, stop = end - 1.1e-6, read + 0.05e-6
+    rows = [row for row, when in enumerate(times) if start <= when <= stop]
+    window = [times[row] * 1e6 for row in rows]
+
+    figure, (output, code, logic) = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True,
+                                                 gridspec_kw={"height_ratios": [2, 1, 1]})
+    output.plot(window, [table["vdiff"][row] for row in rows], color="#1f77b4", label="outp - outn")
+    output.axvline(read * 1e6, color="grey", linewidth=0.6, linestyle="--")
+    output.set_ylabel("outp - outn (V)")
+    common = output.twinx()
+    common.plot(window, [table["common"][row] for row in rows], color="#ff7f0e", linewidth=0.8)
+    common.set_ylabel("output common mode (V)", color="#ff7f0e")
+    output.set_title("Last slot of a background search, background bench, typ, extracted core", fontsize=10)
+
+    codes = [measure._trim_code([table[name][row] for name in measure.TRIM_COLUMNS], level) for row in rows]
+    code.step(window, codes, where="post", color="#2ca02c")
+    code.set_ylabel("trim code")
+    code.set_ylim(min(codes) - 2, max(codes) + 2)
+
+    logic.plot(window, [table["cal"][row] / max(table["cal"]) + 1.2 for row in rows], color="#d62728")
+    logic.plot(window, [table["busy"][row] / max(table["busy"]) for row in rows], color="#9467bd")
+    logic.set_yticks([0.5, 1.7])
+    logic.set_yticklabels(["busy", "cal"])
+    logic.set_xlabel("time (us)")
     _save(figure, path)
 
 
@@ -183,6 +226,7 @@ def main(arguments):
     try:
         trim_search(spec / "stage" / "typ", out / "trim_search.png")
         step_settling(spec / "stage" / "typ", out / "step_settling.png")
+        background_slot(spec / "background" / "typ", out / "background_slot.png")
         loop_gain(spec / "loop" / "typ", out / "loop_gain.png")
         offset_histogram(spec / "model" / "typ" / "model" / "search.txt", spec / "values.csv",
                          out / "offset_histogram.png", untrimmed_samples(spec / "untrimmed"))

@@ -29,7 +29,9 @@ def test_rtl_ports_of_the_logic():
         "clk": ("input", 1), "rst_n": ("input", 1), "decision": ("input", 1),
         "bias_ok": ("input", 1), "trim": ("output", 8), "round": ("output", 1),
         "cal": ("output", 1), "cal_reset": ("output", 1), "strobe": ("output", 1),
-        "bias_pd": ("output", 1), "done": ("output", 1),
+        "bias_pd": ("output", 1), "done": ("output", 1), "idle": ("input", 1),
+        "recal": ("input", 1), "code_in": ("input", 8), "code_load": ("input", 1),
+        "code": ("output", 8), "busy": ("output", 1), "at_limit": ("output", 1),
     }
 
 

@@ -309,3 +309,116 @@ def test_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
 
 def test_cli_refuses_unknown_bench():
     assert measure.main(["nokit"]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Background search
+# ---------------------------------------------------------------------------
+
+BACKGROUND_TRIALS = [128, 64, 96, 112, 120, 124, 126, 127]
+BACKGROUND_DECISIONS = [0, 1, 1, 1, 1, 1, 1]
+
+
+def synthetic_background(directory, offsets=(60e-6, -90e-6), last_decision=1, kept=None, busy_fall=9.45e-6,
+                         startup_search=False, busy_again=None, slot_again=None, search_end=9.05e-6,
+                         drop=None):
+    """Warm start to 126 at 0.65 us, a search from 1.05 us and conversions from 9.4 us.
+
+    The two zero-input conversions end at 9.5 and 9.7 us and give the two
+    offsets, the -0.5 V conversion ends at 9.9 us and the long +0.5 V phase
+    runs from 10.0 to 10.6 us.
+    """
+    step = 1e-9
+    times = [index * step for index in range(int(round(10.8e-6 / step)) + 1)]
+    done_time, search_start = 0.651e-6, 1.051e-6
+    result = (127 & ~1) | last_decision
+    kept = result if kept is None else kept
+    amplify = [(9.4e-6, 9.5e-6, 2 * offsets[0]), (9.6e-6, 9.7e-6, 2 * offsets[1]), (9.8e-6, 9.9e-6, -1.0),
+               (10.0e-6, 10.6e-6, 1.0)]
+    names = ["time", "vdiff", "phi2", "clk", "rstn", "done", "busy", "cal", "decision"] + measure.TRIM_COLUMNS
+    columns = {name: [] for name in names}
+    for when in times:
+        slot = int((when - search_start) // 1e-6) if search_start <= when < search_end + 1e-9 else None
+        if when < done_time:
+            code = 127 if not startup_search or when < 0.4e-6 else 128
+        elif slot is not None:
+            code = BACKGROUND_TRIALS[slot]
+        else:
+            code = kept if when >= search_end else 126
+        cal = when < done_time or slot is not None or (slot_again is not None and when >= slot_again)
+        busy = when < done_time + 0.4e-6 or search_start <= when < busy_fall
+        busy = busy or (busy_again is not None and when >= busy_again)
+        if slot is not None and slot < len(BACKGROUND_DECISIONS):
+            decision = BACKGROUND_DECISIONS[slot]
+        else:
+            decision = last_decision
+        vdiff, phase = 0.0, False
+        for rise, fall, level in amplify:
+            if rise <= when < fall:
+                vdiff, phase = level, True
+        if slot == 1:
+            vdiff = 2.2
+        if when < amplify[0][0]:
+            phase = (when % 200e-9) < 100e-9 and when >= 200e-9
+        columns["time"].append(when)
+        columns["vdiff"].append(vdiff)
+        columns["phi2"].append(3.3 if phase else 0.0)
+        columns["clk"].append(1.2 if 50e-9 <= (when % 100e-9) < 100e-9 else 0.0)
+        columns["rstn"].append(1.2 if when >= 0.25e-6 else 0.0)
+        columns["done"].append(1.2 if when >= done_time else 0.0)
+        columns["busy"].append(1.2 if busy else 0.0)
+        columns["cal"].append(1.2 if cal else 0.0)
+        columns["decision"].append(1.2 * decision)
+        for index in range(8):
+            columns[f"trim{index}"].append(1.2 if (code >> index) & 1 else 0.0)
+    if drop:
+        del columns[drop]
+    write_table(Path(directory) / "background.dat", columns)
+
+
+def test_background_reduction(tmp_path):
+    synthetic_background(tmp_path, offsets=(37e-6, -90e-6))
+    figures = measure.background(tmp_path)
+    assert figures["offset_uv"] == pytest.approx(37.0, rel=1e-6)
+    assert figures["settled_v"] == pytest.approx(1.0)
+    assert figures["trim_code"] == 127
+    assert figures["loaded_code"] == 126
+    assert figures["searches"] == 1
+    assert figures["cal_fall_us"] == pytest.approx(9.05, abs=0.01)
+    assert figures["busy_fall_us"] == pytest.approx(9.45, abs=0.01)
+    assert figures["read_us"] == pytest.approx(9.498, abs=0.001)
+
+
+@pytest.mark.parametrize("busy_fall, expected", [(9.45e-6, 60.0), (9.55e-6, -90.0)])
+def test_background_reads_the_first_conversion_after_busy(tmp_path, busy_fall, expected):
+    synthetic_background(tmp_path, busy_fall=busy_fall)
+    assert measure.background(tmp_path)["offset_uv"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("last_decision", [0, 1])
+def test_background_result_follows_the_last_decision(tmp_path, last_decision):
+    synthetic_background(tmp_path, last_decision=last_decision)
+    assert measure.background(tmp_path)["trim_code"] == 126 + last_decision
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"kept": 126}, "kept code 126 is not the search result 127"),
+    ({"last_decision": 0, "kept": 127}, "kept code 127 is not the search result 126"),
+    ({"busy_again": 9.65e-6}, "busy rose again at 9.6"),
+    ({"slot_again": 9.65e-6, "busy_again": 9.65e-6}, "slot started at 9.6"),
+    ({"search_end": 8.55e-6}, "no background search ended"),
+    ({"startup_search": True}, "start-up search ran"),
+    ({"busy_fall": 9.75e-6}, "no zero-input conversion"),
+    ({"drop": "busy"}, "missing columns busy"),
+])
+def test_background_failures(tmp_path, options, message):
+    synthetic_background(tmp_path, **options)
+    with pytest.raises(MeasureError, match=message):
+        measure.background(tmp_path)
+
+
+def test_background_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "background_garbled.dat", tmp_path / "background.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["background"]) == 1
+    assert "unparsed value" in capsys.readouterr().err

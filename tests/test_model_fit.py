@@ -13,6 +13,7 @@ from swecal import measure, model_fit
 from swecal.waveform import MeasureError
 
 CIRCUIT = Path(__file__).resolve().parent.parent / "circuit"
+CASES   = Path(__file__).resolve().parent / "cases"
 
 KIT_MISMATCH = """
 * ngspice mismatch parameters
@@ -314,6 +315,104 @@ def test_search_output_is_read_and_gaps_found():
 def test_bad_search_output_fails(text, message):
     with pytest.raises(MeasureError, match=message):
         model_fit.read_search(text, [1, 2, 3])
+
+
+def case_rows(name):
+    """A step case without its comment lines."""
+    return "".join(line + "\n" for line in (CASES / name).read_text().splitlines() if not line.startswith("#"))
+
+
+def test_background_steps_give_known_figures():
+    rows, missing = model_fit.read_steps(case_rows("model_steps_known.txt"), [1, 2, 3])
+    assert missing == [3]
+    assert rows[2][2] == model_fit.Step(2, 102, 102, 140.5)
+    figures = model_fit.step_figures(rows, 3, 3)
+    assert figures["worst_uv"] == pytest.approx(-150.0)
+    assert (figures["worst_draw"], figures["worst_step"]) == (1, 1)
+    assert figures["end_worst_uv"] == pytest.approx(150.0)
+    assert figures["searches"] == 6
+    assert figures["changes"] == 3
+    assert figures["far_refused"] == 2
+    assert figures["far_taken"] == 1
+    assert figures["moved_draws"] == 2
+
+
+@pytest.mark.parametrize("first, second, draw", [(-60.0, 50.0, 1), (50.0, -60.0, 2)])
+def test_worst_step_is_the_largest_magnitude_in_either_order(first, second, draw):
+    text = f"1 0 127 127 {first}\n1 1 127 127 {first}\n2 0 90 90 {second}\n2 1 90 90 {second}\n"
+    rows, _ = model_fit.read_steps(text, [1, 2])
+    figures = model_fit.step_figures(rows, 1, 1)
+    assert figures["worst_uv"] == pytest.approx(-60.0)
+    assert figures["worst_draw"] == draw
+
+
+def test_ramp_reads_count_no_search():
+    rows, _ = model_fit.read_steps(case_rows("model_steps_ramp.txt"), [5])
+    figures = model_fit.step_figures(rows, 2, 2)
+    assert figures["searches"] == 2
+    assert figures["worst_uv"] == pytest.approx(120.0)
+    assert figures["worst_step"] == 2
+    assert figures["end_worst_uv"] == pytest.approx(35.0)
+    assert figures["changes"] == 1
+    assert figures["far_refused"] == 0
+    with pytest.raises(MeasureError, match="not at step 2 after 3"):
+        model_fit.step_figures(rows, 2, 3)
+
+
+@pytest.mark.parametrize("name", ["model_steps_short.txt", "model_steps_garbled.txt"])
+def test_damaged_step_rows_fail(name):
+    with pytest.raises(MeasureError, match="line 2: unparsed"):
+        model_fit.read_steps(case_rows(name), [1])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 1 127 127 20.0\n", "out of order"),
+    ("1 0 127 127 20.0\n1 0 127 127 20.0\n", "out of order"),
+    ("1 0 127 127 20.0\n1 2 127 127 20.0\n1 1 127 127 20.0\n", "out of order"),
+    ("1 0 127 127 nan\n", "non-finite"),
+    ("1 0 256 127 20.0\n", "out of range"),
+    ("4 0 127 127 20.0\n", "unexpected draw 4"),
+])
+def test_bad_step_rows_fail(text, message):
+    with pytest.raises(MeasureError, match=message):
+        model_fit.read_steps(text, [1, 2, 3])
+
+
+def test_draw_short_of_its_searches_fails():
+    rows, _ = model_fit.read_steps(case_rows("model_steps_known.txt"), [1, 2])
+    with pytest.raises(MeasureError, match="draw 1 ends at step 3 after 3 searches"):
+        model_fit.step_figures(rows, 4, 4)
+    with pytest.raises(MeasureError, match="no draw"):
+        model_fit.step_figures({}, 3, 3)
+
+
+def test_draws_are_read_back():
+    items = model_fit.read_draws((CASES / "model_draws_small.txt").read_text())
+    assert [item.index for item in items] == list(range(1, 23))
+    assert items[1].vos == pytest.approx(-1.6661e-3)
+    assert items[1].weights[7] == pytest.approx(127.99636)
+    assert (items[1].rounding, items[1].latch) == (pytest.approx(0.50260), pytest.approx(-3.2112e-3))
+    again = model_fit.read_draws("".join(item.line() + "\n" for item in items))
+    assert [item.line() for item in again] == [item.line() for item in items]
+
+
+def test_short_draw_row_fails():
+    with pytest.raises(MeasureError, match="draws line 6: unparsed"):
+        model_fit.read_draws((CASES / "model_draws_short.txt").read_text())
+    with pytest.raises(MeasureError, match="no draw"):
+        model_fit.read_draws("# nothing\n")
+
+
+def test_same_dies_at_two_temperatures():
+    near = model_fit.draws(7, 3, setup())
+    far = [model_fit.Draw(item.index, 2 * item.vos, 0.9 * item.scale, [1.1 * value for value in item.weights],
+                          item.rounding, item.latch) for item in near]
+    model_fit.same_dies(near, far)
+    with pytest.raises(MeasureError, match="not hold the same draws"):
+        model_fit.same_dies(near, far[::-1])
+    far[1].latch += 1e-4
+    with pytest.raises(MeasureError, match="draw 2 has latch terms"):
+        model_fit.same_dies(near, far)
 
 
 def test_held_output_is_read():

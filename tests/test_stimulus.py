@@ -17,7 +17,7 @@ def load_generator():
     return module
 
 
-@pytest.mark.parametrize("bench", ["stage", "untrimmed", "drift_hot", "powerup", "held"])
+@pytest.mark.parametrize("bench", ["stage", "background", "untrimmed", "drift_hot", "powerup", "held"])
 def test_committed_stimulus_is_current(bench):
     phases = load_generator()
     assert (BENCH / f"{bench}_stimulus.inc").read_text() == phases.stimulus(bench)
@@ -54,3 +54,23 @@ def test_held_samples_minus_then_plus_before_the_long_phase():
     assert (minus, plus) == (-1, 1)
     assert samples[-2][0] > minus_time and samples[-2][1] < plus_time
     assert samples[-1][0] > plus_time and samples[-1][1] < last_begin
+
+
+def clock_rises(phases, stop):
+    return [phases.CLOCK_SKEW + index * phases.CLOCK for index in range(int(stop / phases.CLOCK) + 1)]
+
+
+def test_background_code_load_covers_one_clock_edge():
+    phases = load_generator()
+    (start, _), (stop, _) = phases.SCHEDULES["background"]["logic_inputs"]["code_load"]
+    assert sum(1 for edge in clock_rises(phases, 20e-6) if start < edge < stop) == 1
+
+
+def test_background_idle_falls_between_search_end_and_next_slot():
+    phases = load_generator()
+    (rise, _), (fall, _) = phases.SCHEDULES["background"]["logic_inputs"]["idle"]
+    edges = clock_rises(phases, 20e-6)
+    first_slot = min(edge for edge in edges if edge > rise)
+    search_end = first_slot + 80 * phases.CLOCK
+    next_slot = search_end + 6 * phases.CLOCK
+    assert search_end + phases.CLOCK / 2 <= fall <= next_slot - phases.CLOCK

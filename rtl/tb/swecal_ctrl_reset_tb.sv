@@ -31,6 +31,13 @@ module swecal_ctrl_reset_tb;
     logic       strobe;
     logic       bias_pd;
     logic       done;
+    logic       idle = 1'b0;
+    logic       recal = 1'b0;
+    logic [7:0] code_in = 8'd0;
+    logic       code_load = 1'b0;
+    logic [7:0] code;
+    logic       busy;
+    logic       at_limit;
 
     logic       reset_seen = 1'b0;
     int         unknown_outputs = 0;
@@ -41,13 +48,20 @@ module swecal_ctrl_reset_tb;
         .rst_n     (rst_n),
         .decision  ((rst_n === 1'b1) ? decision : 1'bx),
         .bias_ok   ((rst_n === 1'b1) ? bias_ok  : 1'bx),
+        .idle      ((rst_n === 1'b1) ? idle      : 1'bx),
+        .recal     ((rst_n === 1'b1) ? recal     : 1'bx),
+        .code_in   ((rst_n === 1'b1) ? code_in   : 8'bx),
+        .code_load ((rst_n === 1'b1) ? code_load : 1'bx),
         .trim      (trim),
         .round     (round),
         .cal       (cal),
         .cal_reset (cal_reset),
         .strobe    (strobe),
         .bias_pd   (bias_pd),
-        .done      (done)
+        .done      (done),
+        .code      (code),
+        .busy      (busy),
+        .at_limit  (at_limit)
     );
 
     swecal_stage stage (.*);
@@ -61,12 +75,14 @@ module swecal_ctrl_reset_tb;
     // The reduction gives x for any x or z bit. $isunknown is not used,
     // because Icarus takes its result as true in an if whatever its value.
     task automatic sample_outputs(input string where);
-        if ((^{trim, round, cal, cal_reset, strobe, bias_pd, done}) === 1'bx) begin
+        if ((^{trim, round, cal, cal_reset, strobe, bias_pd, done, code, busy, at_limit}) === 1'bx) begin
             unknown_outputs++;
-            if (unknown_outputs <= REPORT_LIMIT)
+            if (unknown_outputs <= REPORT_LIMIT) begin
                 $display("unknown output %s at %0t: trim %b round %b cal %b cal_reset %b",
                          where, $time, trim, round, cal, cal_reset);
-                $display("    strobe %b bias_pd %b done %b", strobe, bias_pd, done);
+                $display("    strobe %b bias_pd %b done %b code %b busy %b at_limit %b",
+                         strobe, bias_pd, done, code, busy, at_limit);
+            end
         end
     endtask
 
@@ -86,6 +102,16 @@ module swecal_ctrl_reset_tb;
             #1 cycles++;
         end
         if (done !== 1'b1) $fatal(1, "error: the search did not finish, so the reset test is incomplete");
+    endtask
+
+    task automatic wait_slot();
+        int cycles;
+        cycles = 0;
+        while (!(cal === 1'b1 && done === 1'b1) && cycles < RUN_LIMIT) begin
+            @(posedge clk);
+            #1 cycles++;
+        end
+        if (cal !== 1'b1) $fatal(1, "error: no background slot started, so the reset test is incomplete");
     endtask
 
     // -----------------------------------------------------------------------
@@ -109,6 +135,28 @@ module swecal_ctrl_reset_tb;
         #23 assert_reset();
         repeat (2) @(posedge clk);
         #10 rst_n = 1'b1;
+        wait_done();
+
+        // Background slots, then reset between clock edges in a slot
+        @(posedge clk) #1 idle = 1'b1;
+        wait_slot();
+        repeat (14) @(posedge clk);
+        #23 assert_reset();
+        repeat (2) @(posedge clk);
+        #10 rst_n = 1'b1;
+        wait_done();
+        wait_slot();
+        repeat (5) @(posedge clk);
+
+        // Code load and recal pulses
+        @(posedge clk) #1 begin
+            code_in   = 8'd90;
+            code_load = 1'b1;
+        end
+        @(posedge clk) #1 code_load = 1'b0;
+        @(posedge clk) #1 recal = 1'b1;
+        @(posedge clk) #1 recal = 1'b0;
+        idle = 1'b0;
         wait_done();
 
         // Reset on a clock edge, then held through several edges
