@@ -847,3 +847,132 @@ The specification gives no timing for the logic's ports, so the flow's
 constraints give its inputs and outputs 20 ns of the 100 ns period as
 their largest delay and 0 ns as the least, with an sg13g2_buf_4 driving
 each input and 10 fF on each output.
+
+7.11 Clock tree of the larger logic
+-----------------------------------
+
+The first flow run of the logic with the modes (722 cells, 62 flip-flops)
+failed in the slack script. With 100 um between clock buffers the tree put
+no level between its root and 16 leaf buffers, so the root buffer drove 16
+loads against Liberty's fanout limit of 8, and the cells filled 75% of the
+110 um core, so the placer raised its density target from 0.5 to 0.84. The
+core is now 150 um in a 190 um die and the buffer distance is 50 um. The
+routed design has 0 violations, 75.5 ns of setup slack (slow) and 0.110 ns
+of hold slack (fast), at 46.7% utilisation (flow, signoff sim).
+
+7.12 Reset phase of the model draws
+-----------------------------------
+
+With background searches in each draw, the length of one draw moved the
+reset of the next against the phases, and 2 of 100 start-up codes changed
+against the harness without them (model, typ). Each draw's reset is now
+placed at the same point of the phases as the first draw's, and the
+start-up codes of 100 draws at the typ fit are the same as before, byte for
+byte. The harness was also made about 40% faster without a change to its
+equations: the curve look-ups bisect, the last settled output is kept until
+an input or parameter changes, and the 0.5 ns output grid is off where no
+output is read.
+
+8. Modes after start-up
+=======================
+
+8.1 Background bench
+--------------------
+
+The warm start of the background bench ends at 4.05 to 4.45 us over the five
+corners, because the bias_ok synchroniser lands on different clock edges.
+idle is therefore raised at 5.2 us, after the latest warm start, so that
+the first slot starts at the same edge (5.25 us) at every corner and the
+search ends at 13.25 us everywhere. cal then falls in the middle of an
+amplify phase, and busy falls in the middle of the phase that ends at
+13.7 us, which is the shorter of the two recoveries that the four-cycle
+tail allows. idle falls at 13.4 us, between the end of the search and the
+first edge at which the next slot could start (13.85 us). The measure fails
+if a slot starts again, if busy rises before the read conversions, or if
+the kept code is not the result of the search.
+
+At every corner the search ran 128, 64, 96, 112, 120, 124, 126, 127, and
+127 was kept at once as one code from the loaded 126. The bit-6 slot
+railed the outputs (2.17 V difference at typ). At the read conversion the
+output common mode was within 1.9 mV of its value at 15 us (slow_cold), and
+the offset is within 0.1 uV of the stage bench's at every corner, so the
+four-cycle busy tail is long enough and was not lengthened. The figures are
+given in the following table (background, extracted core, signoff sim).
+
+==========  ===========  ==========  =========  ==============
+Corner      Offset (uV)  Output (V)  Code kept  Run time (min)
+==========  ===========  ==========  =========  ==============
+typ         21.18        0.99934     127        4.0
+slow_cold   20.33        0.99938     127        3.7
+slow_hot    20.42        0.99928     127        3.3
+fast_cold   22.11        0.99929     127        4.0
+fast_hot    22.55        0.99904     127        3.9
+==========  ===========  ==========  =========  ==============
+
+The stage bench at typ gave the same figures with the logic of the modes
+as before it (21.22 uV, code 127, 117 cycles, 0.99934 V; stage, typ,
+extracted core, signoff sim), with the mode inputs tied low.
+
+8.2 Background searches in the model
+------------------------------------
+
+The model bench runs the start-up search and then background searches
+with idle held high in each of its 1000 draws. The offset of each kept code
+is taken from the model's equations at zero input with rounding off,
+because no conversion runs between two searches under continuous idle. The
+same reading of the start-up code agrees with the conversions that the
+harness reads to within 0.001 uV at every corner.
+
+In trials of 64 searches a draw (model, typ and fast_hot fits, 1000 draws),
+the worst kept offset came in the 3rd search at typ and in the 21st at
+fast_hot, and results more than one code away came about once in 1,000 to
+5,000 searches. With 32 searches a draw the worst kept offset was 103.8 to
+137.8 uV over the five corners, and the search step of the bench took
+about 50 s on four threads against 6 s without it. CI runs the model bench
+ten times (five corners and the planted DAC fault), so 32 searches would
+have added about 29 CPU minutes. The bench runs 8 searches a draw, whose
+search step takes 18 to 19 s: at slow_hot the worst is the same 137.8 uV
+as with 32, with 62 far results refused and 6 confirmed, and at fast_hot it
+is 121.4 uV, the start-up worst, against 131.7 with 32 (model, signoff
+sim).
+
+A copy of the logic that took every background result, with no
+confirmation, gave 144.3 uV at slow_hot with 16 searches against 137.8 uV
+with the rule, so the model row alone does not show the rule. The logic
+bench checks it exactly: a single result two or more codes away never
+changes the kept code, and two equal results in a row do.
+
+8.3 Temperature ramp
+--------------------
+
+make tracking fits the model at typ process at 27 C and at 125 C, runs the
+start-up search of 1000 draws at the 27 C fit, and then moves every
+parameter, curve point and mismatch term of each draw linearly to its
+125 C value over 98 steps of one background search each, once with the
+code held and once with continuous idle. The same seed draws the same dies
+at both temperatures, and the script refuses two draw lists whose indices
+or latch terms differ. The fits gave a0 of 5320 and 4733, trim steps of
+70.25 and 70.53 uV and decision noise of 16.3 and 21.3 uV rms at 27 and
+125 C. The results are given in the following table (model, typ, 1000
+draws, make tracking).
+
+===================  ===========  ==========  ========  ============  ================
+Mode                 Worst (uV)   Worst draw  At 125 C  Code changes  Far refused/taken
+===================  ===========  ==========  ========  ============  ================
+start-up at 27 C     80.4         --          --        --            --
+code held            247.5        919         247.5     0             --
+background on        134.4        978         98.0      29,214        93 / 9
+===================  ===========  ==========  ========  ============  ================
+
+The ramp took 56 s with the code held and 268 s with the background on
+(98,000 searches), on three harness jobs, and the fits about a minute.
+
+With the code held, the worst draw passes 200 uV at 125 C. Over the 1000
+draws the change from 27 C to 125 C with the code held has a sigma of
+56.6 uV and spans -216.5 to +205.6 uV (read from the per-draw file of the
+record, off_steps.txt). The ten transistor samples of the drift row, -99 to
++105 uV, lie within about 1.8 sigma of that spread, so the model and the
+transistors agree, and the stretch row, which judges ten samples, does not
+show the tail that the model does. With the background on, every draw stays
+within 200 uV over the ramp. The ramp moves 1 C a search, far faster than a
+die warms, so it is harder on the background than use.

@@ -14,6 +14,8 @@ with its severity, the change made, and the bench or run that covers it. R5, R6,
 R9 and P1 are covered by records that are too long for CI: the power-up run
 (make powerup) and the crossing runs (make crossings), whose figures are kept in
 the design notes, section 6. Case P1 came from a second reading of the plan.
+Findings M1 to M5 came from the review of the modes after start-up and the next
+drawn blocks, in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +114,80 @@ the design notes, section 6. Case P1 came from a second reading of the plan.
        datasheet, and the power-up run (powerup, typ, extracted core)
        releases rst_n that way and ends with done high and the offset
        within 200 uV
+
+2. Modes after start-up
+=======================
+
+The modes that follow start-up (background recalibration, recal, code load and
+readback, and the range flag) and the order of the next drawn blocks were
+reviewed before they were built. Each finding is kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A drawn trim DAC adds about 1,130 extracted devices to the 660 kit MOS
+       of every whole-circuit run, which would take a stage run to about 10
+       minutes and CI to about 50. The background bench was budgeted at
+       12 us, shorter than its bias wait, search, busy tail and conversions
+   * - high
+     - The sampling network and the CMFB are drawn next, and the trim DAC
+       stays schematic until a merged extraction of its fingers has been
+       timed. The background bench is budgeted at 13 to 15 us
+     - The CI time of the clean-clone run, at most 30 minutes (design notes,
+       section 3.9), and the background bench's record of 15.11 us. The
+       drawing of the sampling network and the CMFB is the next piece of
+       work and is not done yet
+   * - M2
+     - idle high at one edge starts a slot, idle low at the next abandons it
+       with busy held four more cycles, and idle high two cycles later starts
+       the next slot, so busy never falls and no conversion is valid
+     - medium
+     - A slot starts only where busy has been low for two whole clock
+       cycles, one conversion, after every fall of cal
+     - Logic bench: idle toggled every cycle for 400 edges (toggle_case),
+       which must leave busy low for two whole cycles again and again and
+       take no decision from an abandoned slot, and a check at every edge
+       that a slot starts only after two whole cycles with busy low
+   * - M3
+     - With 24 uV rms of decision noise at slow_hot, a wrong bit-1 decision
+       ends a search two codes off about once a second of continuous idle,
+       and the code is kept until the next search
+     - medium
+     - A background result more than one code from the kept code is taken
+       only when the next result equals it
+     - Logic bench: fifteen searches with idle held high (held_idle_case),
+       in which single results two and three codes away are not kept and
+       confirmed ones are, and a wrong bit-1 decision forced for one search
+       in both directions (wrong_decision_case). The model row
+       offset_background_model at every corner, with 8 background searches
+       in each of 1000 draws, and the ramp of make tracking
+   * - M4
+     - A copy of the shadow register made during the strobe cycle carries
+       bit 0 at its trial value, so a correct 126 is kept as 127
+     - medium
+     - The kept code takes the shadow register with bit 0 decided, at the
+       edge that ends the last slot, where cal falls
+     - Logic bench: the kept code after searches whose last decision keeps
+       bit 0 and after ones that clear it (held_idle_case), and a check at
+       every edge that trim equals the kept code outside slots. The
+       background bench keeps 127 after a last decision of 1 at every corner
+   * - M5
+     - The first conversion after a slot whose trial code railed the outputs
+       comes two phase periods after cal falls, while the CMFB only about
+       halves a common-mode error each period, which moved the offset by 55
+       to 136 uV
+     - medium
+     - busy falls two phase periods after cal falls, to be lengthened if the
+       first conversion after busy falls misses the start-up rows
+     - The background bench at every corner (rows background_offset and
+       background_function), which reads the first conversion after busy
+       falls, after a search whose bit-6 slot railed the outputs. The
+       offset came within 0.1 uV of the stage bench's, so the tail was not
+       lengthened

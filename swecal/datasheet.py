@@ -15,10 +15,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 LSB_12BIT_MV = 2000.0 / 4096
+OFFSET_LIMIT_UV = 200.0
 EXTRACTED_MARK = "extracted by Magic"
 MODEL_BENCHES = {"model"}
-LOGIC_BENCHES = {"rtl": "model (RTL around the stage model, Icarus)",
-                 "flow": "extracted (routed swecal_ctrl, OpenROAD)"}
+
+# Benches that run once with no corner, and what each one judges
+ONE_RUN_BENCHES = {"rtl": "RTL around the stage model (Icarus)",
+                   "flow": "routed swecal_ctrl, extracted by OpenROAD",
+                   "layout_rules": "GDS of the drawn OTA core, own rule script"}
 
 
 class DatasheetError(Exception):
@@ -102,9 +106,9 @@ class Run:
 
     def tag(self, bench):
         if bench in MODEL_BENCHES:
-            return "model, fitted from the extracted core at each corner"
-        if bench in LOGIC_BENCHES:
-            return LOGIC_BENCHES[bench]
+            return "fitted from the extracted core at each corner"
+        if bench in ONE_RUN_BENCHES:
+            return ONE_RUN_BENCHES[bench]
         folder = self.stage / "spec" / bench
         runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
         if not runs:
@@ -184,6 +188,8 @@ PINS = [
     ["clk", "in", "DVDD", "10 MHz logic clock"],
     ["rst_n", "in", "DVDD", "reset, low while DVDD ramps and until AVDD is at least 3.0 V"],
     ["done", "out", "DVDD", "calibration finished"],
+    ["idle, recal, code_in[7:0], code_load", "in", "DVDD", "modes after start-up (section 9)"],
+    ["code[7:0], busy, at_limit", "out", "DVDD", "kept code, output not valid, range flag (section 9)"],
     ["avdd, avss", "supply", "", "3.0 to 3.6 V analog supply and ground"],
     ["dvdd", "supply", "", "1.08 to 1.32 V logic supply"],
 ]
@@ -201,7 +207,7 @@ def characteristics(run):
         values = run.values.get(row["name"])
         figure = f"{span_text(values)} {row.get('unit', '')}".strip() if values else "not measured"
         where = where_text(row, values) if values else ""
-        if bench in LOGIC_BENCHES:
+        if bench in ONE_RUN_BENCHES:
             where = "one run, no corner"
         rows.append([row["about"], f"{limit_text(row)} {row.get('unit', '')}".strip(), figure,
                      where, f"{bench}, {run.tag(bench) if values else 'not run'}",
@@ -289,6 +295,119 @@ def noise_section(run):
     return text + table(["Quantity", "Estimate"], rows)
 
 
+MODE_PINS = [
+    ["idle", "in", "the converter will not use the stage for at least 14 clock cycles, so background slots "
+     "may run while it is high"],
+    ["recal", "in", "one-cycle pulse that runs the whole search again"],
+    ["code_in[7:0], code_load", "in", "one-cycle pulse on code_load that sets the kept code to code_in"],
+    ["code[7:0]", "out", "kept code, for readback"],
+    ["busy", "out", "the stage output is not valid"],
+    ["at_limit", "out", "the last kept search result is code 0 or 255, so the offset may lie outside the trim range"],
+]
+
+SLOT_TIMING = [
+    ["Slot", "10", "one bit of the search: outputs shorted for 1 cycle, 8 cycles of integration, 1 strobe cycle"],
+    ["Background search", "80", "eight slots back to back while idle stays high"],
+    ["Busy tail", "4", "from the fall of cal to the fall of busy, two phase periods"],
+    ["Quiet time", "2", "busy low before the next slot may start, one whole conversion"],
+    ["Cost of one slot", "14", "slot and busy tail, seven sample periods"],
+]
+
+
+def modes_section(run, tracking_record):
+    text = ("After done, swecal_ctrl keeps the trim code and repeats the search in the background whenever\n"
+            "the converter leaves the stage idle, so that the code follows the offset as temperature and\n"
+            "supply move. The analog blocks are the same as in the start-up search. The mode pins are listed\n"
+            "in the following table.\n\n")
+    text += table(["Pin", "Direction", "Function"], MODE_PINS)
+    text += ("\nA background search runs on a shadow register, one bit a slot, with the DAC on the trial code\n"
+             "and cal high. Outside slots the DAC carries the kept code. A result within one code of the kept\n"
+             "code is taken at once, because a drift moves the offset by less than a step between searches. A\n"
+             "result further away is taken only when the next result equals it, so that one decision turned\n"
+             "by noise near a threshold never moves the code by two steps. The kept code changes at the edge\n"
+             "that ends the last slot, where cal falls. The timing in clock cycles is given in the following\n"
+             "table.\n\n")
+    text += table(["Interval", "Cycles", "Content"], SLOT_TIMING)
+    text += ("\nThe converter must follow these rules.\n\n"
+             "- idle may be raised only when the stage will not be used for the next 14 clock cycles. If idle\n"
+             "  falls during a slot, the slot is abandoned at the next clock edge without a decision, and the\n"
+             "  same bit runs again later.\n"
+             "- The stage output must not be used while busy is high. busy is high during every search and\n"
+             "  slot and for two phase periods after cal falls, because the conversion in which cal falls is\n"
+             "  not valid and the output common mode must recover from a slot whose trial code railed the\n"
+             "  outputs.\n"
+             "- recal drops done and runs the whole search from its first trial, without the bias wait.\n"
+             "- code_load sets the kept code in any state. During the bias wait it makes a warm start, in\n"
+             "  which done rises at the end of the wait with the loaded code and no search runs. A search in\n"
+             "  progress is abandoned. The background history is cleared, so a later result more than one\n"
+             "  code away must be confirmed.\n"
+             "- A fall of bias_ok or rst_n restarts everything, and the kept code returns to 127. code_load\n"
+             "  takes priority over recal, and recal over idle, in the same cycle.\n\n")
+
+    rows = []
+    for name, label in (("background_offset", "Offset in the first conversion after busy falls"),
+                        ("background_function", "Settled output for +0.5 V after the search")):
+        values = run.values.get(name)
+        unit = "uV" if name == "background_offset" else "V"
+        rows.append([label, f"{span_text(values)} {unit}" if values else "not measured",
+                     "background, five corners, " + run.tag("background") if values else "not run"])
+    background = [run.figures("background", where) for where, _ in run.values.get("background_offset", [])]
+    codes = sorted({int(figures["trim_code"]) for figures in background if "trim_code" in figures})
+    rows.append(["Code kept by the background search", ", ".join(str(code) for code in codes) or "not measured",
+                 "background, five corners, " + run.tag("background") if codes else "not run"])
+    worst = run.values.get("offset_background_model")
+    rows.append(["Largest kept offset with continuous idle", f"{span_text(worst)} uV" if worst else "not measured",
+                 "model, five corners, 1000 draws each"])
+    text += ("The background bench loads code 126, one code below the start-up result, in the bias wait,\n"
+             "holds idle high until one background search has ended, and reads the first conversion after\n"
+             "busy falls, which follows slots whose trial codes railed the outputs. Its figures and the\n"
+             "model's worst kept offset over continuous background searches are given in the following\n"
+             "table.\n\n")
+    text += table(["Quantity", "Figure", "Run"], rows)
+    text += "\n.. image:: background_slot.png\n\n"
+    return text + tracking_section(tracking_record)
+
+
+TRACKING_COLUMNS = ["mode", "worst", "draw", "step", "at_125", "searches", "changes"]
+
+
+def read_tracking(record):
+    """Rows of the ramp record by mode, each a dict of its columns."""
+    lines = [line.split() for line in record.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or any(name not in lines[0] for name in TRACKING_COLUMNS):
+        raise DatasheetError(f"{record} has no header line with {', '.join(TRACKING_COLUMNS)}")
+    rows = {}
+    for fields in lines[1:]:
+        if len(fields) != len(lines[0]):
+            raise DatasheetError(f"{record}: row {' '.join(fields)} does not match its header")
+        rows[fields[0]] = dict(zip(lines[0], fields))
+    if set(rows) != {"off", "on"}:
+        raise DatasheetError(f"{record} must hold exactly the rows off and on")
+    return rows
+
+
+def tracking_section(record):
+    if record is None or not record.is_file():
+        return "The temperature ramp record (make tracking) is not in the tree, so no ramp figure is stated.\n"
+    rows = read_tracking(record)
+    cells = [["Code held", f"{rows['off']['worst']} uV", f"{rows['off']['at_125']} uV", "none"],
+             ["Background on, continuous idle", f"{rows['on']['worst']} uV", f"{rows['on']['at_125']} uV",
+              f"{rows['on']['searches']} searches, {rows['on']['changes']} code changes"]]
+    text = ("The record of make tracking fits the model at typ process at 27 C and at 125 C, calibrates 1000\n"
+            "mismatch draws at 27 C, and moves every parameter and each draw's mismatch terms linearly to\n"
+            "their 125 C values over 98 steps, one background search a step. This ramp is far faster than\n"
+            "a die warms, so it is harder on the background than use. The worst offset magnitude over the\n"
+            "ramp is given in the following table (model, typ, 1000 draws, record committed as\n"
+            "doc/tracking.txt).\n\n")
+    text += table(["Mode", "Worst over the ramp", "Worst at 125 C", "Searches"], cells)
+    held, tracked = float(rows["off"]["worst"]), float(rows["on"]["worst"])
+    text += (f"\nWith the code held, the worst draw of the model reaches {number(held)} uV. With the background\n"
+             f"search on, the worst is {number(tracked)} uV, "
+             + ("within" if tracked <= OFFSET_LIMIT_UV else "outside") + f" the {number(OFFSET_LIMIT_UV)} uV of "
+             "the offset rows.\n")
+    return text
+
+
 def logic_section(run):
     flow = run.figures("flow")
     rows = []
@@ -338,7 +457,7 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def datasheet(run, linearity_record):
+def datasheet(run, linearity_record, tracking_record):
     stage = run.figures("stage")
     parts = [
         ".. Generated by swecal/datasheet.py (make datasheet) from the last sign-off run; do not edit.\n\n",
@@ -373,9 +492,10 @@ def datasheet(run, linearity_record):
         "cycles, and raises done. If bias_ok falls, the search restarts. The trim code of one run is shown\n"
         f"below (stage bench, typ, {stage.get('cal_cycles', float('nan')):.0f} cycles from reset release to done).\n\n",
         ".. image:: trim_search.png\n\n",
-        heading("9. Trim logic", "="), "\n", logic_section(run), "\n",
-        heading("10. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
-        heading("11. Open items", "="), "\n", pending_section(),
+        heading("9. Modes after start-up", "="), "\n", modes_section(run, tracking_record), "\n",
+        heading("10. Trim logic", "="), "\n", logic_section(run), "\n",
+        heading("11. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
+        heading("12. Open items", "="), "\n", pending_section(),
     ]
     return "".join(parts)
 
@@ -384,10 +504,11 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="write the datasheet from the last sign-off run")
     parser.add_argument("--build", default=str(ROOT / "build" / "signoff"))
     parser.add_argument("--linearity", default=str(ROOT / "doc" / "linearity.csv"))
+    parser.add_argument("--tracking", default=str(ROOT / "doc" / "tracking.txt"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"))
     options = parser.parse_args(arguments)
     try:
-        text = datasheet(Run(options.build), Path(options.linearity))
+        text = datasheet(Run(options.build), Path(options.linearity), Path(options.tracking))
     except (DatasheetError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

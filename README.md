@@ -7,7 +7,9 @@ start-up to within 200 uV at its input. The amplifier is a single-stage
 telescopic cascode OTA whose load sets its dominant pole. At start-up the OTA
 is used open loop as an integrating preamplifier, and an 8-bit current DAC in
 its cascode nodes is set by a successive-approximation search in logic at
-1.2 V.
+1.2 V. After start-up the logic repeats the search in the background
+whenever the converter leaves the stage idle, and the code can be searched
+again, loaded and read back.
 
 ## 1. Block diagram
 
@@ -70,10 +72,15 @@ sample; the run on 477c516, with the same decks, gave the same figures.
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
 | Routing violations, setup and hold slack | 0, at least 0 ns | 0, 78.5 ns, 0.137 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
+| Offset after a background search | within 200 uV (own) | BG_OFFSET | background, five corners, extracted core, CI |
+| Settled output after a background search | 0.99 to 1.01 V (own) | BG_SETTLED | background, five corners, extracted core, CI |
+| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | BG_MODEL | model, five corners, CI |
+| Worst offset over a 27 to 125 C ramp, code held | (record) | TRACK_OFF | tracking, typ, 1000 draws, model, make tracking |
+| Worst offset over a 27 to 125 C ramp, background on | (record) | TRACK_ON | tracking, typ, 1000 draws, model, make tracking |
 
-Rows marked (own) are the project's rows on blocks and layout. The block
-rows are printed and gate nothing, and the two layout rows gate the stage
-configuration.
+Rows marked (own) are the project's rows on blocks, layout and the modes
+after start-up. The block rows are printed and gate nothing, and the two
+layout rows and the three rows of the modes gate the stage configuration.
 
 The power-up and crossing records are kept in the design notes, section 6.
 Both power-up cases end with done high and the offset within 200 uV at typ,
@@ -107,7 +114,28 @@ synchronised bias_ok goes high. The half-LSB rounding cell is on during the sear
 afterwards. The first conversion after done must be discarded, because cal
 can fall in the middle of a phase.
 
-### 3.3 Ports
+### 3.3 Modes after start-up
+
+While done and idle are high, the logic repeats the search one bit per slot
+in a shadow register, with cal high and the DAC on the trial code. A slot
+takes ten clock cycles, and slots run back to back while idle stays high,
+so a background search takes 80 cycles. When the last slot ends, cal
+falls, the DAC returns to the kept code, and the result is kept if it lies
+within one code of the kept code, or if it equals the result of the search
+before. busy falls four cycles after cal falls. A new slot starts only
+after busy has been low for two cycles, one whole conversion. idle must be
+raised only when the stage will not be used for the next 14 cycles, and
+the stage output must not be used while busy is high. If idle falls in a
+slot, the slot is abandoned at the next edge without a decision.
+
+A recal pulse runs the whole search again without the bias wait. A
+code_load pulse sets the kept code to code_in in any state. In the bias
+wait it makes a warm start, in which done rises at the end of the wait
+with the loaded code and no search runs. code_load takes priority over
+recal, and recal over idle. at_limit is set by a kept search result of 0
+or 255 and cleared by the next one inside the range.
+
+### 3.4 Ports
 
 The ports of the analog top level are listed in the following table.
 
@@ -119,6 +147,12 @@ The ports of the analog top level are listed in the following table.
 | phi1, phi1e, phi2 | in | AVDD | sample, early sample and amplify phases |
 | clk, rst_n | in | DVDD | 10 MHz logic clock and reset |
 | done | out | DVDD | calibration finished |
+| idle | in | DVDD | the stage will not be used for at least 14 cycles |
+| recal | in | DVDD | one-cycle pulse, search again |
+| code_in[7:0], code_load | in | DVDD | one-cycle pulse on code_load loads the kept code |
+| code[7:0] | out | DVDD | kept code |
+| busy | out | DVDD | stage output not valid |
+| at_limit | out | DVDD | last kept search result is 0 or 255 |
 | avdd, dvdd, avss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
 
 ## 4. Files
@@ -129,7 +163,7 @@ The ports of the analog top level are listed in the following table.
 | rtl/ | swecal_ctrl, its d_cosim wrapper, its bench around the stage model and its reset test |
 | model/ | real-number SystemVerilog model of the stage and its harness for the mismatch draws |
 | flow/ | script, settings and constraints of the OpenROAD flow of swecal_ctrl |
-| bench/ | ngspice benches, the stimulus generator, the drift, model and linearity commands and the records outside CI |
+| bench/ | ngspice benches, the stimulus generator, the drift, model, linearity and tracking commands and the records outside CI |
 | layout/ | Magic script of the drawn OTA core and its plot script |
 | swecal/ | measurements, noise estimates, the model fit and draws, the datasheet and its plots, and the own layout rule script |
 | signoff/ | sign-off configurations of the stage and the drawn core, locked limits and the pending list |
@@ -148,8 +182,11 @@ with its figure and reason.
 The logic bench is a self-checking Icarus bench of the RTL around the stage
 model. It sweeps offsets over the whole trim range in both signs and at
 +/-0.3 LSB around codes, drops AVDD below the bias flag's level in the
-middle of a search, and asserts rst_n in the middle of a search. A second
-Icarus test fails on any unknown output after reset. The OpenROAD flow of
+middle of a search, and asserts rst_n in the middle of a search. It also
+holds idle high over fifteen background searches, abandons slots at
+several edges, toggles idle every cycle, and applies recal, code_load, a
+bias loss and a reset in slots and searches. A second Icarus test fails on
+any unknown output after reset. The OpenROAD flow of
 the logic is the stock ORFS flow under $FLOW_HOME, run by flow/flow.py.
 
 ## 6. Running
@@ -182,6 +219,12 @@ reset test and the OpenROAD flow of swecal_ctrl, whose work folder is
 build/flow. `make datasheet` writes doc/datasheet.rst and its plots from
 the last sign-off run in build/signoff, so `make signoff` must have run
 first, and it needs matplotlib (`python3 -m pip install matplotlib`).
+
+`make tracking` is a record too long for CI. It fits the model at typ
+process at 27 C and at 125 C, calibrates 1000 draws at 27 C, and ramps
+them to 125 C over 98 background searches, once with the code held and
+once with continuous idle. It writes doc/tracking.txt, which the datasheet
+reads.
 
 `make linearity` is a record too long for CI. It runs the held-code bench
 at nine inputs over +/-0.5 V at typ and the model at 41, three runs at a
