@@ -357,6 +357,24 @@ stage run took 4.2 minutes on average against 5.7, and a drift sample 4.5
 against 7.1. The 30-minute target is met, and its row is off the pending
 list.
 
+3.9 CI time with the modes after start-up
+-----------------------------------------
+
+The modes add the background bench (five runs of about 4 minutes) and
+background searches to the model bench, which CI runs ten times with the
+planted DAC fault. The model's search step took about 50 s on four threads
+with 32 searches a draw, against 6 s without them, and about 18 s with the
+8 searches that the bench now runs (section 8.2), which saved some 20 CPU
+minutes before the first CI run.
+
+The first clean-clone CI run with the modes (commit c16e251) took 29.9
+minutes and 210.7 CPU minutes, 26.2 minutes for the rows and 3.4 for the
+faults, and both configurations passed. signoff starts the benches in the
+order of the rows, and the background rows stood after the block rows of
+the project, so the five background runs started last, 21.7 minutes into
+the run, and ran for 4.5 minutes with the block benches already done. The
+rows of the modes now come ahead of the block rows. CI_SECOND_RUN
+
 4. Mismatch
 ===========
 
