@@ -373,7 +373,14 @@ faults, and both configurations passed. signoff starts the benches in the
 order of the rows, and the background rows stood after the block rows of
 the project, so the five background runs started last, 21.7 minutes into
 the run, and ran for 4.5 minutes with the block benches already done. The
-rows of the modes now come ahead of the block rows. CI_SECOND_RUN
+rows of the modes now come ahead of the block rows. The
+next clean-clone run (commit 764e2b1), with the same decks and the same
+figures, took 28.1 minutes and 207.1 CPU minutes, 24.8 minutes for the rows
+and 3.0 for the faults, and both configurations passed. The background runs
+started 19.4 minutes into it against 21.7 in the first run, and the block
+benches ran beside them. The CPU time fell by 3.6 minutes with the same
+decks, which is within the spread of the machine, so the order of the rows
+bought most of the 1.8 minutes, as far as two runs show.
 
 4. Mismatch
 ===========

@@ -364,7 +364,8 @@ def modes_section(run, tracking_record):
              "model's worst kept offset over continuous background searches are given in the following\n"
              "table.\n\n")
     text += table(["Quantity", "Figure", "Run"], rows)
-    text += "\n.. image:: background_slot.png\n\n"
+    text += ("\nThe last slot of the search, the fall of busy and the first conversion after it are shown\n"
+             "below (background bench, typ, extracted core).\n\n.. image:: background_slot.png\n\n")
     return text + tracking_section(tracking_record)
 
 
@@ -471,7 +472,8 @@ def datasheet(run, linearity_record, tracking_record):
         "ahead of a 12-bit SAR converter. A telescopic cascode OTA with PMOS cascode loads amplifies in a\n"
         "flip-around network with Cs = Cf = 1 pF a side. At start-up the OTA is used open loop as an\n"
         "integrating preamplifier, and a successive-approximation search sets an 8-bit current DAC in its\n"
-        "cascode nodes so that the offset is trimmed to within half a step.\n\n",
+        "cascode nodes so that the offset is trimmed to within half a step. After start-up the search\n"
+        "is repeated in the background while the converter leaves the stage idle.\n\n",
         heading("2. Pins", "="), "\n", pins(), "\n",
         heading("3. Characteristics", "="), "\n",
         "Every row of the specification is given in the following table with its figure over the corners\n"

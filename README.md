@@ -38,9 +38,9 @@ The OTA core is drawn, and its extracted netlist (capacitance only) is
 simulated wherever a bench holds it. The other blocks are simulated from
 their schematics with estimated wire loads between blocks. The table gives
 each row of the specification with its latest figure and the run that made
-it. "CI" is the clean-clone run of `.ci/run` on commit befd8a0, whose
+it. "CI" is the clean-clone run of `.ci/run` on commit 764e2b1, whose
 sign-off report holds the figure of every row at each corner and mismatch
-sample; the run on 477c516, with the same decks, gave the same figures.
+sample; the run on c16e251, with the same decks, gave the same figures.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -70,13 +70,13 @@ sample; the run on 477c516, with the same decks, gave the same figures.
 | Offset after calibration, 1000 draws | within 200 uV | worst 80.0 to 121.4 uV | model, five corners, CI |
 | Model against transistors, settled output | within 2 mV | 0.18 to 0.30 mV | model, five corners, extracted core, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
-| Routing violations, setup and hold slack | 0, at least 0 ns | 0, 78.5 ns, 0.137 ns | flow, slow and fast Liberty with a 5% derate, CI |
+| Routing violations, setup and hold slack | 0, at least 0 ns | 0, 75.5 ns, 0.110 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
-| Offset after a background search | within 200 uV (own) | BG_OFFSET | background, five corners, extracted core, CI |
-| Settled output after a background search | 0.99 to 1.01 V (own) | BG_SETTLED | background, five corners, extracted core, CI |
-| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | BG_MODEL | model, five corners, CI |
-| Worst offset over a 27 to 125 C ramp, code held | (record) | TRACK_OFF | tracking, typ, 1000 draws, model, make tracking |
-| Worst offset over a 27 to 125 C ramp, background on | (record) | TRACK_ON | tracking, typ, 1000 draws, model, make tracking |
+| Offset after a background search | within 200 uV (own) | 20.3 to 22.5 uV | background, five corners, extracted core, CI |
+| Settled output after a background search | 0.99 to 1.01 V (own) | 0.99904 to 0.99939 V | background, five corners, extracted core, CI |
+| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 92.5 to 137.8 uV | model, five corners, CI |
+| Worst offset over a 27 to 125 C ramp, code held | (record) | 247.5 uV | tracking, typ, 1000 draws, model, make tracking |
+| Worst offset over a 27 to 125 C ramp, background on | (record) | 134.4 uV | tracking, typ, 1000 draws, model, make tracking |
 
 Rows marked (own) are the project's rows on blocks, layout and the modes
 after start-up. The block rows are printed and gate nothing, and the two
@@ -241,9 +241,9 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 `make typ` took 4.2 minutes on one thread on the design machine (stage,
 typ, extracted core, nothing else running), against a target of 3
 minutes, which is still open. CI (`.ci/run` on a clean clone with an
-empty HOME) took 23.1 minutes on the 8 cores of the design machine on
-commit befd8a0, against a target of 30 minutes. The solver settings and
-records behind these times are in the design notes, section 3.8.
+empty HOME) took 28.1 minutes on the 8 cores of the design machine on
+commit 764e2b1, against a target of 30 minutes. The solver settings and
+records behind these times are in the design notes, sections 3.8 and 3.9.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
