@@ -876,14 +876,16 @@ each input and 10 fF on each output.
 7.11 Clock tree of the larger logic
 -----------------------------------
 
-The first flow run of the logic with the modes (722 cells, 62 flip-flops)
-failed in the slack script. With 100 um between clock buffers the tree put
+The first flow run of the logic with the modes failed in the slack
+script. With 100 um between clock buffers the tree put
 no level between its root and 16 leaf buffers, so the root buffer drove 16
 loads against Liberty's fanout limit of 8, and the cells filled 75% of the
 110 um core, so the placer raised its density target from 0.5 to 0.84. The
 core is now 150 um in a 190 um die and the buffer distance is 50 um. The
-routed design has 0 violations, 75.5 ns of setup slack (slow) and 0.110 ns
-of hold slack (fast), at 46.7% utilisation (flow, signoff sim).
+routed design has 782 cells, 62 of them flip-flops, at 48.6% utilisation,
+with 0 violations, 74.6 ns of setup slack (slow) and 0.115 ns of hold slack
+(fast) (flow, run by hand on the commit that follows the CI run of
+764e2b1).
 
 7.12 Reset phase of the model draws
 -----------------------------------

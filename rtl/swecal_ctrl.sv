@@ -103,6 +103,10 @@ module swecal_ctrl #(
     always_comb begin
         logic [7:0] result;
         logic       take;
+        logic       begin_search;
+        logic       rewind;
+        logic       finish;
+        logic [7:0] finish_code;
 
         state_next       = state;
         count_next       = count;
@@ -121,13 +125,16 @@ module swecal_ctrl #(
         history_next     = history;
         result           = '0;
         take             = 1'b0;
+        begin_search     = 1'b0;
+        rewind           = 1'b0;
+        finish           = 1'b0;
+        finish_code      = code;
 
         // Restart whenever the bias drops, so that no decision is taken unbiased
         if (!bias_ready) begin
             state_next     = WAIT;
             count_next     = '0;
-            bit_index_next = 3'd7;
-            trial_next     = FIRST_TRIAL;
+            rewind         = 1'b1;
             trim_next      = START_CODE;
             round_next     = 1'b1;
             cal_next       = 1'b1;
@@ -137,136 +144,109 @@ module swecal_ctrl #(
             at_limit_next  = 1'b0;
             warm_next      = 1'b0;
             history_next   = 1'b0;
+
+        // Bias settling; a loaded code skips the search
+        end else if (state == WAIT) begin
+            if (code_load) begin
+                code_next = code_in;
+                warm_next = 1'b1;
+            end else if (recal) begin
+                warm_next = 1'b0;
+            end
+
+            if (count == 6'(WAIT_CYCLES - 1)) begin
+                finish       = warm_next;
+                finish_code  = code_next;
+                begin_search = !warm_next;
+            end else begin
+                count_next = count + 6'd1;
+            end
+
+        // Loaded code, in every other state
+        end else if (code_load) begin
+            code_next    = code_in;
+            history_next = 1'b0;
+            rewind       = 1'b1;
+            finish       = 1'b1;
+            finish_code  = code_in;
+
+        end else if (recal) begin
+            begin_search = 1'b1;
+
+        // Normal operation between background slots
+        end else if (state == READY) begin
+            if (idle && slot_allowed) begin
+                state_next     = SLOT;
+                count_next     = '0;
+                trim_next      = trial;
+                round_next     = 1'b1;
+                cal_next       = 1'b1;
+                cal_reset_next = 1'b1;
+            end
+
+        // Abandoned slot: no decision, the same bit runs again later
+        end else if (state == SLOT && !idle) begin
+            finish = 1'b1;
+
+        // Start-up or recal search, and background slots
         end else begin
-            case (state)
-                // Bias settling; a loaded code skips the search
-                WAIT: begin
-                    if (code_load) begin
-                        code_next = code_in;
-                        warm_next = 1'b1;
-                    end else if (recal) begin
-                        warm_next = 1'b0;
-                    end
+            count_next     = last_cycle ? '0 : count + 6'd1;
+            cal_reset_next = 1'b0;
+            strobe_next    = (count == 6'(BIT_CYCLES - 2));
 
-                    if (count == 6'(WAIT_CYCLES - 1)) begin
-                        count_next = '0;
-                        if (warm_next) begin
-                            state_next     = READY;
-                            trim_next      = code_next;
-                            round_next     = 1'b0;
-                            cal_next       = 1'b0;
-                            cal_reset_next = 1'b0;
-                            done_next      = 1'b1;
-                        end else begin
-                            state_next     = SEARCH;
-                            bit_index_next = 3'd7;
-                            trial_next     = FIRST_TRIAL;
-                            trim_next      = FIRST_TRIAL;
-                            cal_reset_next = 1'b1;
-                        end
+            // Decision taken at the end of the strobe cycle
+            if (last_cycle) begin
+                result = with_bit(trial, bit_index, decision);
+                if (bit_index != 3'd0) begin
+                    bit_index_next = bit_index - 3'd1;
+                    trial_next     = with_bit(result, bit_index - 3'd1, 1'b1);
+                    trim_next      = trial_next;
+                    cal_reset_next = 1'b1;
+                end else begin
+                    if (state == SEARCH) begin
+                        take         = 1'b1;
+                        history_next = 1'b0;
                     end else begin
-                        count_next = count + 6'd1;
+                        take             = near(result, code) || (history && result == last_result);
+                        last_result_next = result;
+                        history_next     = 1'b1;
                     end
-                end
-
-                // Normal operation between background slots
-                READY: begin
-                    if (code_load) begin
-                        code_next      = code_in;
-                        trim_next      = code_in;
-                        history_next   = 1'b0;
-                        bit_index_next = 3'd7;
-                        trial_next     = FIRST_TRIAL;
-                    end else if (recal) begin
-                        state_next     = SEARCH;
-                        count_next     = '0;
-                        bit_index_next = 3'd7;
-                        trial_next     = FIRST_TRIAL;
-                        trim_next      = FIRST_TRIAL;
-                        round_next     = 1'b1;
-                        cal_next       = 1'b1;
-                        cal_reset_next = 1'b1;
-                        done_next      = 1'b0;
-                    end else if (idle && slot_allowed) begin
-                        state_next     = SLOT;
-                        count_next     = '0;
-                        trim_next      = trial;
-                        round_next     = 1'b1;
-                        cal_next       = 1'b1;
-                        cal_reset_next = 1'b1;
+                    if (take) begin
+                        code_next     = result;
+                        at_limit_next = at_range_end(result);
                     end
+
+                    // The kept code changes as cal falls
+                    rewind      = 1'b1;
+                    finish      = 1'b1;
+                    finish_code = code_next;
                 end
+            end
+        end
 
-                // Start-up or recal search, and background slots
-                default: begin
-                    if (code_load) begin
-                        state_next     = READY;
-                        count_next     = '0;
-                        code_next      = code_in;
-                        history_next   = 1'b0;
-                        bit_index_next = 3'd7;
-                        trial_next     = FIRST_TRIAL;
-                        trim_next      = code_in;
-                        round_next     = 1'b0;
-                        cal_next       = 1'b0;
-                        cal_reset_next = 1'b0;
-                        done_next      = 1'b1;
-                    end else if (recal) begin
-                        state_next     = SEARCH;
-                        count_next     = '0;
-                        bit_index_next = 3'd7;
-                        trial_next     = FIRST_TRIAL;
-                        trim_next      = FIRST_TRIAL;
-                        cal_reset_next = 1'b1;
-                        done_next      = 1'b0;
-                    end else if (state == SLOT && !idle) begin
-                        // Abandoned slot: no decision, the same bit runs again later
-                        state_next     = READY;
-                        count_next     = '0;
-                        trim_next      = code;
-                        round_next     = 1'b0;
-                        cal_next       = 1'b0;
-                        cal_reset_next = 1'b0;
-                    end else begin
-                        count_next     = last_cycle ? '0 : count + 6'd1;
-                        cal_reset_next = 1'b0;
-                        strobe_next    = (count == 6'(BIT_CYCLES - 2));
-
-                        // Decision taken at the end of the strobe cycle
-                        if (last_cycle) begin
-                            result = with_bit(trial, bit_index, decision);
-                            if (bit_index != 3'd0) begin
-                                bit_index_next = bit_index - 3'd1;
-                                trial_next     = with_bit(result, bit_index - 3'd1, 1'b1);
-                                trim_next      = trial_next;
-                                cal_reset_next = 1'b1;
-                            end else begin
-                                if (state == SEARCH) begin
-                                    take         = 1'b1;
-                                    history_next = 1'b0;
-                                end else begin
-                                    take             = near(result, code) || (history && result == last_result);
-                                    last_result_next = result;
-                                    history_next     = 1'b1;
-                                end
-                                if (take) begin
-                                    code_next     = result;
-                                    at_limit_next = at_range_end(result);
-                                end
-
-                                // The kept code changes as cal falls
-                                state_next     = READY;
-                                bit_index_next = 3'd7;
-                                trial_next     = FIRST_TRIAL;
-                                trim_next      = code_next;
-                                round_next     = 1'b0;
-                                cal_next       = 1'b0;
-                                done_next      = 1'b1;
-                            end
-                        end
-                    end
-                end
-            endcase
+        // Shared transitions
+        if (begin_search) begin
+            state_next     = SEARCH;
+            count_next     = '0;
+            rewind         = 1'b1;
+            trim_next      = FIRST_TRIAL;
+            round_next     = 1'b1;
+            cal_next       = 1'b1;
+            cal_reset_next = 1'b1;
+            done_next      = 1'b0;
+        end
+        if (rewind) begin
+            bit_index_next = 3'd7;
+            trial_next     = FIRST_TRIAL;
+        end
+        if (finish) begin
+            state_next     = READY;
+            count_next     = '0;
+            trim_next      = finish_code;
+            round_next     = 1'b0;
+            cal_next       = 1'b0;
+            cal_reset_next = 1'b0;
+            done_next      = 1'b1;
         end
     end
 
