@@ -380,7 +380,10 @@ and 3.0 for the faults, and both configurations passed. The background runs
 started 19.4 minutes into it against 21.7 in the first run, and the block
 benches ran beside them. The CPU time fell by 3.6 minutes with the same
 decks, which is within the spread of the machine, so the order of the rows
-bought most of the 1.8 minutes, as far as two runs show.
+bought most of the 1.8 minutes, as far as two runs show. The run on commit
+2193cc3, whose logic had been restructured with the same outputs, gave the
+same figures but for the flow's and took 26.8 minutes and 196.3 CPU
+minutes, 23.5 minutes for the rows and 3.0 for the faults.
 
 4. Mismatch
 ===========
@@ -884,8 +887,7 @@ loads against Liberty's fanout limit of 8, and the cells filled 75% of the
 core is now 150 um in a 190 um die and the buffer distance is 50 um. The
 routed design has 782 cells, 62 of them flip-flops, at 48.6% utilisation,
 with 0 violations, 74.6 ns of setup slack (slow) and 0.115 ns of hold slack
-(fast) (flow, run by hand on the commit that follows the CI run of
-764e2b1).
+(fast) (flow, CI run of 2193cc3).
 
 7.12 Reset phase of the model draws
 -----------------------------------

@@ -38,9 +38,10 @@ The OTA core is drawn, and its extracted netlist (capacitance only) is
 simulated wherever a bench holds it. The other blocks are simulated from
 their schematics with estimated wire loads between blocks. The table gives
 each row of the specification with its latest figure and the run that made
-it. "CI" is the clean-clone run of `.ci/run` on commit 764e2b1, whose
+it. "CI" is the clean-clone run of `.ci/run` on commit 2193cc3, whose
 sign-off report holds the figure of every row at each corner and mismatch
-sample; the run on c16e251, with the same decks, gave the same figures.
+sample; the runs on c16e251 and 764e2b1 gave the same figures but for the
+flow's, because the logic was restructured after them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -70,7 +71,7 @@ sample; the run on c16e251, with the same decks, gave the same figures.
 | Offset after calibration, 1000 draws | within 200 uV | worst 80.0 to 121.4 uV | model, five corners, CI |
 | Model against transistors, settled output | within 2 mV | 0.18 to 0.30 mV | model, five corners, extracted core, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
-| Routing violations, setup and hold slack | 0, at least 0 ns | 0, 75.5 ns, 0.110 ns | flow, slow and fast Liberty with a 5% derate, CI |
+| Routing violations, setup and hold slack | 0, at least 0 ns | 0, 74.6 ns, 0.115 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
 | Offset after a background search | within 200 uV (own) | 20.3 to 22.5 uV | background, five corners, extracted core, CI |
 | Settled output after a background search | 0.99 to 1.01 V (own) | 0.99904 to 0.99939 V | background, five corners, extracted core, CI |
@@ -241,8 +242,8 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 `make typ` took 4.2 minutes on one thread on the design machine (stage,
 typ, extracted core, nothing else running), against a target of 3
 minutes, which is still open. CI (`.ci/run` on a clean clone with an
-empty HOME) took 28.1 minutes on the 8 cores of the design machine on
-commit 764e2b1, against a target of 30 minutes. The solver settings and
+empty HOME) took 26.8 minutes on the 8 cores of the design machine on
+commit 2193cc3, against a target of 30 minutes. The solver settings and
 records behind these times are in the design notes, sections 3.8 and 3.9.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
