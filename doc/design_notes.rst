@@ -994,7 +994,9 @@ background on        134.4        978         98.0      29,214        93 / 9
 ===================  ===========  ==========  ========  ============  ================
 
 The ramp took 56 s with the code held and 268 s with the background on
-(98,000 searches), on three harness jobs, and the fits about a minute.
+(98,000 searches), on three harness jobs, and the fits about a minute. The
+record was made on the logic before the restructuring of its sequence in
+2193cc3, whose outputs are the same, and was not run again.
 
 With the code held, the worst draw passes 200 uV at 125 C. Over the 1000
 draws the change from 27 C to 125 C with the code held has a sigma of

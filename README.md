@@ -84,6 +84,8 @@ after start-up. The block rows are printed and gate nothing, and the two
 layout rows and the three rows of the modes gate the stage configuration.
 
 The power-up and crossing records are kept in the design notes, section 6.
+They were made with the logic before the modes after start-up, which those
+benches now hold with its mode inputs tied low, and were not run again.
 Both power-up cases end with done high and the offset within 200 uV at typ,
 slow_cold and fast_hot (powerup, extracted core), and every block row and
 every stage row is met at the crossings (make crossings, extracted core).
