@@ -300,10 +300,11 @@ def test_stage_reduction_fails_without_data(tmp_path):
         measure.stage(tmp_path)
 
 
-def test_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "garbled.dat", tmp_path / "untrimmed.dat")
+@pytest.mark.parametrize("case, bench", [("garbled.dat", "untrimmed"), ("background_garbled.dat", "background")])
+def test_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys, case, bench):
+    shutil.copy(CASES / case, tmp_path / f"{bench}.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["untrimmed"]) == 1
+    assert measure.main([bench]) == 1
     assert "unparsed value" in capsys.readouterr().err
 
 
@@ -415,10 +416,3 @@ def test_background_failures(tmp_path, options, message):
     synthetic_background(tmp_path, **options)
     with pytest.raises(MeasureError, match=message):
         measure.background(tmp_path)
-
-
-def test_background_cli_fails_on_garbled_record(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "background_garbled.dat", tmp_path / "background.dat")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["background"]) == 1
-    assert "unparsed value" in capsys.readouterr().err
