@@ -111,7 +111,8 @@ module swecal_ctrl_reset_tb;
             @(posedge clk);
             #1 cycles++;
         end
-        if (cal !== 1'b1) $fatal(1, "error: no background slot started, so the reset test is incomplete");
+        if (!(cal === 1'b1 && done === 1'b1))
+            $fatal(1, "error: no background slot started, so the reset test is incomplete");
     endtask
 
     // -----------------------------------------------------------------------
