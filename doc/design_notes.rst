@@ -383,7 +383,11 @@ decks, which is within the spread of the machine, so the order of the rows
 bought most of the 1.8 minutes, as far as two runs show. The run on commit
 2193cc3, whose logic had been restructured with the same outputs, gave the
 same figures but for the flow's and took 26.8 minutes and 196.3 CPU
-minutes, 23.5 minutes for the rows and 3.0 for the faults.
+minutes, 23.5 minutes for the rows and 3.0 for the faults. The run on
+d3fd508, which changed only two tests after it, gave the same figures and
+took 29.4 minutes and 211.3 CPU minutes for the same work, so the machine
+alone spreads the CI time over some 2.6 minutes, and the margin to 30
+minutes is small.
 
 4. Mismatch
 ===========

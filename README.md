@@ -245,7 +245,8 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 typ, extracted core, nothing else running), against a target of 3
 minutes, which is still open. CI (`.ci/run` on a clean clone with an
 empty HOME) took 26.8 minutes on the 8 cores of the design machine on
-commit 2193cc3, against a target of 30 minutes. The solver settings and
+commit 2193cc3, and 29.4 minutes with the same figures on d3fd508, against
+a target of 30 minutes. The solver settings and
 records behind these times are in the design notes, sections 3.8 and 3.9.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
