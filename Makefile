@@ -29,16 +29,16 @@ BLOCK_BENCHES := ota_ac loop cmfb_loop bias_startup dac_weights shifter_delay la
 # Whole circuit
 # ---------------------------------------------------------------------------
 
-typ: cosim gds
+typ: cosim merged
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples 0
 
-corners: cosim gds
+corners: cosim merged
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNERS) --samples 0 -j $(JOBS)
 
-mc: cosim gds
+mc: cosim merged
 	$(SIGNOFF) sim $(CONFIG) stage --corner typ --samples $(SAMPLES) --seed $(SEED) -j $(JOBS)
 
-signoff: cosim gds harness
+signoff: cosim merged harness
 	$(SIGNOFF) run $(CONFIG)
 
 # ---------------------------------------------------------------------------
@@ -47,25 +47,25 @@ signoff: cosim gds harness
 
 ALL_CORNERS := typ,$(CORNERS)
 
-model: cosim gds harness
+model: cosim merged harness
 	$(SIGNOFF) sim $(CONFIG) model --corner $(ALL_CORNERS) --samples 0 -j $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
 
-linearity: cosim gds harness
+linearity: cosim merged harness
 	$(SIGNOFF) sim $(RECORDS) linearity --corner typ --samples 0 --out build/linearity
 	cp build/linearity/spec/linearity/typ/linearity.csv doc/linearity.csv
 
-powerup: cosim gds
+powerup: cosim merged
 	$(SIGNOFF) sim $(RECORDS) powerup --corner typ --at mode=0,1 --samples 0 -j 2 --out build/powerup
 
 # Model fits at 27 and 125 C, then the ramp between them with the background
 # off and on
 TRACKING := build/tracking
 
-tracking: cosim gds harness
+tracking: cosim merged harness
 	$(SIGNOFF) sim $(RECORDS) tracking --corner typ --at temp=27,125 --samples 0 -j 1 --out $(TRACKING)
 	$(PYTHON) bench/tracking.py ramp --near $(TRACKING)/spec/tracking/typ_temp_27.0 \
 	    --far $(TRACKING)/spec/tracking/typ_temp_125.0 --out $(TRACKING)/ramp --jobs 3
@@ -73,7 +73,7 @@ tracking: cosim gds harness
 
 # Every block bench at the four crossings, level_up also at its own, and the
 # whole stage at the three hot crossings at 3.0 V
-crossings: cosim gds
+crossings: cosim merged
 	for bench in $(BLOCK_BENCHES); do \
 	    $(SIGNOFF) sim $(RECORDS) $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/$$bench; \
 	done
@@ -138,24 +138,35 @@ clean:
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS      := build/layout/ota_core.gds
+DRAWN    := ota_core sc_network cmfb
+GDS      := $(DRAWN:%=build/layout/%.gds)
+MERGED   := $(DRAWN:%=build/merged/%.spice)
 
-.PHONY: gds layout layout-png
+.PHONY: gds merged layout layout-png
 
 gds: $(GDS)
 
+merged: $(MERGED)
+
 # Magic exits 0 after a script error, so the GDS is removed first and must reappear
-$(GDS): layout/ota_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(dir $@)
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log
 	test -s $@
 
+# Magic's extraction, one device a finger, with parallel fingers merged for
+# the whole-circuit runs. The block's own configuration extracts it, because
+# the stage's writes its own netlist over build/extracted.
+build/merged/%.spice: build/layout/%.gds circuit/%.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 layout: gds
-	$(SIGNOFF) run signoff/ota_core.toml
+	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 layout-png: $(GDS)
-	$(PYTHON) layout/plot_layout.py $(GDS) doc/ota_core_layout.png
+	for cell in $(DRAWN); do $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png --top $$cell || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Datasheet, from the last sign-off run

@@ -207,11 +207,12 @@ def capacitors(header, netlist_text, beta):
 
     Design values, with cap_cmim at the corner's area capacitance (1.5 fF/um2
     at typ) plus 0.04 fF/um of edge, and no device capacitance. At typ:
-      next stage  11.55 x 11.55 um  200.1 + 1.8 =  202.0 fF
-      Cc and Cr    8.11 x 8.11 um    98.7 + 1.3 =  100.0 fF each
-      Cs and Cf   25.77 x 25.77 um  996.1 + 4.1 = 1000.2 fF each
-      wiring on outp, 12 fF between blocks and about 23 fF in the extracted core
-    c_cal     = next stage + Cc + wiring, about 337 fF (Cf is parked at vcm)
+      next stage  11.55 x 11.55 um        200.1 + 1.8 =  202.0 fF
+      Cc and Cr   two units of 5.72 um     98.2 + 1.8 =  100.0 fF each
+      Cs and Cf   two units of 18.2 um    993.7 + 5.8 =  999.5 fF each
+      wiring on outp, 12 fF between blocks and the extracted wiring of the
+      drawn blocks
+    c_cal     = next stage + Cc + wiring, about 340 fF (Cf is parked at vcm)
     c_refresh = Cr, 100 fF, across Cc in every phi2
     c_amp     = c_cal + Cr + Cf (1 - beta), Cf in series with Cs and the
                 summing-node capacitance, about 1.03 pF at beta 0.41
@@ -228,12 +229,15 @@ def capacitors(header, netlist_text, beta):
     top = (ROOT / "circuit" / "swecal_analog.spice").read_text()
     load = model_fit.find_element((ROOT / "bench" / "held.sp").read_text(), "xloadp")
 
-    sensing = model_fit.cmim(model_fit.instance(cmfb, "xccp"), area, edge)
-    refresh = model_fit.cmim(model_fit.instance(cmfb, "xcrp"), area, edge)
-    sample = model_fit.cmim(model_fit.instance(network, "xcsn"), area, edge)
-    feedback = model_fit.cmim(model_fit.instance(network, "xcfn"), area, edge)
+    # Units are found by their plates, so that drawn and schematic netlists
+    # both serve
+    sensing = model_fit.cmim_between(cmfb, "vbp_load", "outp", area, edge)
+    refresh = model_fit.cmim_between(cmfb, "topp", "botp", area, edge)
+    sample = model_fit.cmim_between(network, "sumn", "csn", area, edge)
+    feedback = model_fit.cmim_between(network, "sumn", "cfn", area, edge)
     wiring = model_fit.spice_number(model_fit.find_element(top, "cw_outp").params["value"])
-    wiring += model_fit.node_capacitance(core, "outp")
+    for block in (core, network, cmfb):
+        wiring += model_fit.node_capacitance(block, "outp")
 
     c_cal = model_fit.cmim(load, area, edge) + sensing + wiring
     return {

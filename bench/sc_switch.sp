@@ -63,26 +63,27 @@ xcmfb  outp outn vcm vbp_ref vbp_load cmfb1 cmfb1b cmfb2 cmfb2b avdd avss cmfb
 xloadp   outp  avss  cap_cmim w=11.5u l=11.5u
 xloadn   outn  avss  cap_cmim w=11.5u l=11.5u
 
-* wiring estimates
+* Wires between blocks, as the analog top level has them. The wiring inside
+* the sampling network and the CMFB comes from their extraction.
 cwop     outp     0  50f
 cwon     outn     0  50f
-cwsp     sump     0  20f
-cwsn     sumn     0  20f
-cwtop    top      0  20f
-cwsmp    sample   0  30f
-cwsmpb   sampleb  0  30f
-cwref    ref      0  30f
-cwrefb   refb     0  30f
-cwflp    flip     0  30f
-cwflpb   flipb    0  30f
-cwprk    park     0  20f
-cwprkb   parkb    0  20f
-cwrst    reset    0  20f
-cwrstb   resetb   0  20f
-cwcm1    cmfb1    0  20f
-cwcm1b   cmfb1b   0  20f
-cwcm2    cmfb2    0  20f
-cwcm2b   cmfb2b   0  20f
+cwsp     sump     0  4f
+cwsn     sumn     0  4f
+cwtop    top      0  10f
+cwsmp    sample   0  10f
+cwsmpb   sampleb  0  10f
+cwref    ref      0  10f
+cwrefb   refb     0  10f
+cwflp    flip     0  10f
+cwflpb   flipb    0  10f
+cwprk    park     0  10f
+cwprkb   parkb    0  10f
+cwrst    reset    0  10f
+cwrstb   resetb   0  10f
+cwcm1    cmfb1    0  8f
+cwcm1b   cmfb1b   0  8f
+cwcm2    cmfb2    0  8f
+cwcm2b   cmfb2b   0  8f
 
 * ---------------------------------------------------------------------------
 * Static copies for switch resistance, 10 mV across each path

@@ -10,8 +10,10 @@
 
 * The load gates hang about 1 pF on vbp_load, so the divider passes only a
 * quarter to a third of the output CM in phi2. Top plates (PLUS) face vbp_load.
-xccp     vbp_load  outp  cap_cmim w=8.11u l=8.11u                   ; Cc 100 fF, a tenth of the stage caps
-xccn     vbp_load  outn  cap_cmim w=8.11u l=8.11u
+xccp_1   vbp_load  outp  cap_cmim w=5.72u l=5.72u                   ; Cc 100 fF, a tenth of the stage caps
+xccp_2   vbp_load  outp  cap_cmim w=5.72u l=5.72u                   ; split in two units for the common-centroid array
+xccn_1   vbp_load  outn  cap_cmim w=5.72u l=5.72u                   ; common-centroid unit
+xccn_2   vbp_load  outn  cap_cmim w=5.72u l=5.72u                   ; common-centroid unit
 
 * ---------------------------------------------------------------------------
 * Refresh capacitors
@@ -20,8 +22,10 @@ xccn     vbp_load  outn  cap_cmim w=8.11u l=8.11u
 * Charged to vcm - vbp_ref in phi1 and put across Cc in phi2, so vbp_load
 * settles at vbp_ref + (output CM - vcm). Together they load each output
 * with 200 fF in the amplify phase.
-xcrp     topp      botp  cap_cmim w=8.11u l=8.11u                   ; Cr equal to Cc for a fast start-up
-xcrn     topn      botn  cap_cmim w=8.11u l=8.11u
+xcrp_1   topp      botp  cap_cmim w=5.72u l=5.72u                   ; Cr equal to Cc for a fast start-up
+xcrp_2   topp      botp  cap_cmim w=5.72u l=5.72u                   ; split in two units for the common-centroid array
+xcrn_1   topn      botn  cap_cmim w=5.72u l=5.72u                   ; common-centroid unit
+xcrn_2   topn      botn  cap_cmim w=5.72u l=5.72u                   ; common-centroid unit
 
 * ---------------------------------------------------------------------------
 * phi1, refresh caps to the references

@@ -12,10 +12,16 @@
 * inp is sampled on the sumn side and that Cf closes onto outp, because sumn
 * is the inverting input for outp. This gives outp - outn = +2 (inp - inn).
 * Top plates (PLUS) face the summing nodes.
-xcsn      sumn  csn   cap_cmim  w=25.77u l=25.77u                ; Cs 1 pF, 1.5 fF/um2 plus edge
-xcfn      sumn  cfn   cap_cmim  w=25.77u l=25.77u                ; Cf equal to Cs for a gain of two
-xcsp      sump  csp   cap_cmim  w=25.77u l=25.77u
-xcfp      sump  cfp   cap_cmim  w=25.77u l=25.77u
+* Each capacitor is two equal units, drawn AB over BA with a dummy ring. Two
+* units of 18.2 um give 999.5 fF against 1000.3 fF for one of 25.77 um.
+xcsn_1    sumn  csn   cap_cmim  w=18.2u l=18.2u                  ; Cs 1 pF in two units, 1.5 fF/um2 plus edge
+xcsn_2    sumn  csn   cap_cmim  w=18.2u l=18.2u
+xcfn_1    sumn  cfn   cap_cmim  w=18.2u l=18.2u                  ; Cf equal to Cs for a gain of two
+xcfn_2    sumn  cfn   cap_cmim  w=18.2u l=18.2u
+xcsp_1    sump  csp   cap_cmim  w=18.2u l=18.2u
+xcsp_2    sump  csp   cap_cmim  w=18.2u l=18.2u
+xcfp_1    sump  cfp   cap_cmim  w=18.2u l=18.2u
+xcfp_2    sump  cfp   cap_cmim  w=18.2u l=18.2u
 
 * ---------------------------------------------------------------------------
 * Top plates to vcmi, opened first

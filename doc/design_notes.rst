@@ -389,6 +389,31 @@ took 29.4 minutes and 211.3 CPU minutes for the same work, so the machine
 alone spreads the CI time over some 2.6 minutes, and the margin to 30
 minutes is small.
 
+3.10 Merged fingers in the whole-circuit runs
+---------------------------------------------
+
+Magic extracts one kit device a finger, so the core's 9 devices came to 120
+in every stage run, and the drawn network would have added 82 for its 25.
+make merged now takes Magic's extraction of each drawn block from the
+block's own configuration (signoff extract) and merges the fingers that
+share gate, bulk, length and both channel nodes into one device with the
+sum of their widths, junction areas and perimeters and ng set to their
+count. Dummies with every terminal on one net are dropped, and every
+parasitic capacitor is kept. The stage configuration simulates these
+netlists (extracted), and signoff matches each of them to its schematic.
+The stage bench at typ took 4.4 minutes with the core extracted finger by
+finger and 3.55 minutes with it merged, run side by side on one thread
+each, with the same trim code and offsets 0.04 uV apart. With all three
+blocks drawn and merged it took 3.58 minutes (stage, typ, signoff sim).
+
+A merged device draws one length error of the kit's mismatch model, as the
+schematic does, where the fingers had drawn one each and averaged them.
+The model's OTA offset sigma at typ went from 893 to 988 uV, and its
+untrimmed sigma, with the other two blocks drawn as well, from 1.09 to
+1.20 mV (model, typ, 1000 draws, signoff sim against the last CI run). The
+mismatch figures of the merged netlists are therefore the more pessimistic
+ones.
+
 4. Mismatch
 ===========
 
@@ -1011,3 +1036,102 @@ transistors agree, and the stretch row, which judges ten samples, does not
 show the tail that the model does. With the background on, every draw stays
 within 200 uV over the ramp. The ramp moves 1 C a search, far faster than a
 die warms, so it is harder on the background than use.
+
+9. Drawn sampling network and CMFB
+==================================
+
+The sampling network and the CMFB are drawn by Magic scripts from the kit's
+generators, as the core is. Each of Cs and Cf is two units of 18.2 um
+(999.5 fF against 1000.3 fF for one of 25.77 um), placed AB over BA in the
+middle of a four by four array on each side with a ring of twelve dummies.
+The two sides are mirror images about the centre line, with the top plates
+on the summing nodes, and xtop, xshort and the reset switch sit on the
+centre line. Each CMFB capacitor is two units of 5.72 um (99.99 fF against
+99.96 fF), in a two by four array (Ccp Crp Crn Ccn over Ccn Crn Crp Ccp)
+with a ring of sixteen dummies, so that every capacitor's centroid is the
+array centre. The network measures 199.2 by 133.1 um and the CMFB 51.5 by
+49.6 um.
+
+The trim DAC stays schematic. Magic extracts it as about 1,100 devices,
+which would more than double every whole-circuit run. The merged
+extraction of section 3.10 would bring it near its schematic count, so it
+can be drawn next without that cost, which was not timed for the DAC.
+
+9.1 Summing-node capacitance
+----------------------------
+
+Magic's extraction of the network (signoff extract, capacitance only) puts
+23.95 fF of wiring on each summing node, with the same couplings on both
+sides to the printed precision of the netlist. The wiring capacitance of
+sumn is given in the following table, and sump's is its mirror image.
+
+=========  ============
+Net        sumn (fF)
+=========  ============
+avss       14.08
+cfn        4.59
+csn        4.58
+sump       0.27
+top        0.26
+vcmi       0.17
+total      23.95
+=========  ============
+
+The block benches had stood for this wiring with 20 fF on each summing node
+(sc_switch, cmfb_loop). Those loads now hold only the 4 fF of the wire from
+the network to the core, as the analog top level does, and the phase lines
+in sc_switch keep the top level's 8 to 10 fF. The loads of the top level
+all stand for wires between blocks and are unchanged.
+
+9.2 Gain row of the network
+---------------------------
+
+The network's own configuration holds the settled gain of one sample and
+one amplify phase with the OTA, for +0.25 and -0.25 V differential in, so
+that the offset drops out (sc_gain). With the OTA at the 60 dB of its row
+and 0.5 pF on the summing node, the flip-around gain is 1.995. The limit
+takes 0.1% more for the error that the settling row may leave at the end
+of the amplify phase and 0.03% for the feedback through the input pair's
+gate-drain capacitance, which gives 1.992. Loop gain never raises the gain,
+so a gain above 2 is a capacitor ratio error, and the upper bound allows
+the same 0.4%. On the schematic the gain was 1.9983 to 1.9987 over the five
+corners, 0.02 to 0.03% below the formula with the OTA gain of ota_ac, and
+the gate-drain feedback of the pair accounts for that at typ (sc_gain,
+schematic network and core, signoff sim).
+
+9.3 Gate bar notches in the network
+-----------------------------------
+
+The first network failed DRC with 68 M2.b errors. From four fingers up the
+generator draws the Metal2 gate bar 0.2 um tall with a bump at each via,
+and the 0.3 um gate stubs left 0.15 um notches beside the bumps. The bar
+is now filled out to a plain rectangle under every gate stub.
+
+9.4 Top-plate straps in the CMFB
+--------------------------------
+
+The first CMFB failed DRC on TM1.b in four places, where the refresh
+capacitors' top-plate straps stopped 0.83 um from the facing row's
+TopMetal1 plate against 1.64 um. Both rows' straps now end side by side
+near the middle of the channel between the rows.
+
+9.5 CMFB buses across the whole cell
+------------------------------------
+
+The first CMFB ran its metal buses across the full width of the cell and
+gave 33.0 fF on vbp_load and 27.6 fF on outp, 10.7 fF of it to botp. The
+buses were cut back to what each net needs, and of six bus orders the one
+with the best balance of vbp_load to outp and outn (0.04 fF apart) was
+kept. The extracted CMFB now has 19.2 fF on vbp_load and 16.3 and 16.2 fF
+on outp and outn (signoff extract).
+
+9.6 Planted fault of the network
+--------------------------------
+
+Every shape of the network script is drawn through its side mirror, so a
+Cf unit cannot reach the other side's summing node without a wire drawn
+across the centre line for it. The planted fault is a sign slip in the end
+of the summing-node channel (-3.5 um for 3.5 um), which carries each side's
+TopMetal1 channel over the centre line and shorts sump to sumn. DRC stays
+clean, and the LVS match fails with "the ports sump and sumn are shorted"
+(signoff extract on a patched copy).

@@ -141,9 +141,12 @@ reviewed before they were built. Each finding is kept below in the same form.
        stays schematic until a merged extraction of its fingers has been
        timed. The background bench is budgeted at 13 to 15 us
      - The CI time of the clean-clone run, at most 30 minutes (design notes,
-       section 3.9), and the background bench's record of 15.11 us. The
-       drawing of the sampling network and the CMFB is the next piece of
-       work and is not done yet
+       sections 3.9 and 3.10), and the background bench's record of
+       15.11 us. The sampling network and the CMFB are drawn and signed off
+       in their own configurations, and the stage simulates all three drawn
+       blocks with their fingers merged (design notes, section 9). The
+       trim DAC stays schematic, and its merged extraction has not been
+       timed
    * - M2
      - idle high at one edge starts a slot, idle low at the next abandons it
        with busy held four more cycles, and idle high two cycles later starts

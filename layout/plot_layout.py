@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# plot_layout.py  PNG view of the drawn OTA core
+# plot_layout.py  PNG view of a drawn block
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -18,13 +18,20 @@ from matplotlib.patches import Patch
 # ---------------------------------------------------------------------------
 
 LAYERS = [
-    ("NWell",   (31, 0), "#c8b400", 0.20),
-    ("Activ",   (1, 0),  "#2ca02c", 0.45),
-    ("GatPoly", (5, 0),  "#d62728", 0.55),
-    ("Metal1",  (8, 0),  "#1f77b4", 0.35),
-    ("Metal2",  (10, 0), "#9467bd", 0.35),
-    ("Metal3",  (30, 0), "#ff7f0e", 0.40),
+    ("NWell",     (31, 0),   "#c8b400", 0.20),
+    ("Activ",     (1, 0),    "#2ca02c", 0.45),
+    ("GatPoly",   (5, 0),    "#d62728", 0.55),
+    ("Metal1",    (8, 0),    "#1f77b4", 0.35),
+    ("Metal2",    (10, 0),   "#9467bd", 0.35),
+    ("Metal3",    (30, 0),   "#ff7f0e", 0.40),
+    ("Metal4",    (50, 0),   "#8c564b", 0.35),
+    ("Metal5",    (67, 0),   "#e377c2", 0.30),
+    ("MIM",       (36, 0),   "#7f7f7f", 0.35),
+    ("TopMetal1", (126, 0),  "#17becf", 0.25),
 ]
+
+# A block without these is no drawn block
+REQUIRED = ("Activ", "Metal1")
 
 
 def polygons(layout, cell, layer):
@@ -43,7 +50,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--top", default="ota_core")
+    parser.add_argument("--top", required=True)
     arguments = parser.parse_args()
 
     layout = db.Layout()
@@ -59,8 +66,10 @@ def main():
     for name, layer, colour, alpha in LAYERS:
         shapes = polygons(layout, cell, layer)
         if not shapes:
-            print(f"plot_layout: layer {name} {layer[0]}/{layer[1]} is empty", file=sys.stderr)
-            return 1
+            if name in REQUIRED:
+                print(f"plot_layout: layer {name} {layer[0]}/{layer[1]} is empty", file=sys.stderr)
+                return 1
+            continue
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
         legend.append(Patch(facecolor=colour, alpha=alpha, label=name))
 

@@ -12,17 +12,21 @@ import sys
 import tomllib
 from pathlib import Path
 
+from swecal import model_fit
+
 ROOT = Path(__file__).resolve().parent.parent
 
 LSB_12BIT_MV = 2000.0 / 4096
 OFFSET_LIMIT_UV = 200.0
-EXTRACTED_MARK = "extracted by Magic"
+EXTRACTED_MARK = re.compile(r"(?m)^\* (\w+), extracted by (?:Magic|the project)$")
+DRAWN = {"ota_core": "core", "sc_network": "network", "cmfb": "CMFB"}
+ALL_DRAWN = "three drawn blocks"
 MODEL_BENCHES = {"model"}
 
 # Benches that run once with no corner, and what each one judges
 ONE_RUN_BENCHES = {"rtl": "RTL around the stage model (Icarus)",
                    "flow": "routed swecal_ctrl, extracted by OpenROAD",
-                   "layout_rules": "GDS of the drawn OTA core, own rule script"}
+                   "layout_rules": "GDS of the three drawn blocks, own rule script"}
 
 
 class DatasheetError(Exception):
@@ -77,24 +81,34 @@ def bench_figures(run):
 
 
 def netlist_tag(run):
-    """extracted if the run simulated the Magic-extracted core, else schematic."""
+    """The drawn blocks that a run simulated extracted, or schematic."""
     texts = [path.read_text(errors="replace") for path in run.rglob("*.sp*") if path.is_file()]
     if not texts:
         raise DatasheetError(f"no deck or netlist in {run}")
-    return "extracted core" if any(EXTRACTED_MARK in text for text in texts) else "schematic"
+    found = {name for text in texts for name in EXTRACTED_MARK.findall(text)}
+    unknown = found - set(DRAWN)
+    if unknown:
+        raise DatasheetError(f"{run} holds extracted cells that are not drawn blocks: {', '.join(sorted(unknown))}")
+    if not found:
+        return "schematic"
+    if found == set(DRAWN):
+        return ALL_DRAWN
+    return "extracted " + " and ".join(DRAWN[name] for name in DRAWN if name in found)
 
 
 class Run:
     def __init__(self, build):
         self.build = Path(build)
         self.stage = self.build / "swecal"
-        self.core = self.build / "ota_core"
         self.report = read_report(self.stage / "report.json")
-        self.core_report = read_report(self.core / "report.json")
         self.values = read_values(self.stage / "spec" / "values.csv")
-        self.core_values = read_values(self.core / "spec" / "values.csv")
         self.config = load_toml(ROOT / "signoff" / "swecal.toml")
-        self.core_config = load_toml(ROOT / "signoff" / "ota_core.toml")
+        self.blocks = {}
+        for cell, *_ in BLOCK_LAYOUTS:
+            folder = self.build / cell
+            self.blocks[cell] = {"report": read_report(folder / "report.json"),
+                                 "values": read_values(folder / "spec" / "values.csv"),
+                                 "netlist": folder / "netlists" / f"{cell}.spice"}
         self.when = datetime.datetime.fromtimestamp((self.stage / "report.json").stat().st_mtime,
                                                     tz=datetime.timezone.utc)
 
@@ -106,7 +120,7 @@ class Run:
 
     def tag(self, bench):
         if bench in MODEL_BENCHES:
-            return "fitted from the extracted core at each corner"
+            return f"fitted from the {ALL_DRAWN} at each corner"
         if bench in ONE_RUN_BENCHES:
             return ONE_RUN_BENCHES[bench]
         folder = self.stage / "spec" / bench
@@ -288,7 +302,7 @@ def noise_section(run):
     ]
     text = ("ngspice has no periodic noise analysis and its devices are silent in transient, so the noise\n"
             "below is an estimate from .noise at typ (bench/noise.sp, run inside the model bench with the\n"
-            "extracted core) with the switches\n"
+            f"{ALL_DRAWN}) with the switches\n"
             "held in their amplify or calibration state. The amplify figure integrates the closed-loop output\n"
             "noise from 1 Hz to 10 GHz, and the decision figure weights the open-loop input noise with the\n"
             "window of an 800 ns integration. The sampled part is computed as 2kT/C with 2 pF a side.\n\n")
@@ -365,7 +379,7 @@ def modes_section(run, tracking_record):
              "table.\n\n")
     text += table(["Quantity", "Figure", "Run"], rows)
     text += ("\nThe last slot of the search, the fall of busy and the first conversion after it are shown\n"
-             "below (background bench, typ, extracted core).\n\n.. image:: background_slot.png\n\n")
+             f"below (background bench, typ, {ALL_DRAWN}).\n\n.. image:: background_slot.png\n\n")
     return text + tracking_section(tracking_record)
 
 
@@ -426,18 +440,67 @@ def logic_section(run):
     return text + table(["Check", "Result"], rows)
 
 
+BLOCK_LAYOUTS = [
+    ("ota_core", "OTA core", "ota_dc_gain", "DC gain, ota_ac", "dB", 4),
+    ("sc_network", "sampling network", "sc_gain", "closed-loop gain, sc_gain", "", 5),
+    ("cmfb", "CMFB", "cmfb_phase_margin", "CM loop phase margin, cmfb_loop", "deg", 4),
+]
+
+# Nets of one side of the network, named for both sides
+SIDE_NETS = {"csn": "Cs bottom plate", "csp": "Cs bottom plate",
+             "cfn": "Cf bottom plate", "cfp": "Cf bottom plate",
+             "sumn": "the other summing node", "sump": "the other summing node"}
+
+
+def summing_node_rows(netlist):
+    """Wiring capacitance of sumn and sump to each other net, from the extracted network."""
+    if not netlist.is_file():
+        raise DatasheetError(f"no extracted network at {netlist}")
+    elements = model_fit.subckt_instances(netlist.read_text(), "sc_network")
+    couplings = {}
+    for node in ("sumn", "sump"):
+        for element in elements:
+            if element.model == "c" and node in element.nodes:
+                other = [name for name in element.nodes if name != node] or [node]
+                key = SIDE_NETS.get(other[0], other[0])
+                couplings.setdefault(key, {}).setdefault(node, 0.0)
+                couplings[key][node] += model_fit.spice_number(element.params["value"]) * 1e15
+    if not couplings:
+        raise DatasheetError(f"{netlist} has no capacitor on the summing nodes")
+    rows = []
+    for key, sides in sorted(couplings.items(), key=lambda item: -max(item[1].values())):
+        sumn, sump = sides.get("sumn", 0.0), sides.get("sump", 0.0)
+        rows.append([key, f"{sumn:.2f}", f"{sump:.2f}", f"{sumn - sump + 0.0:+.3f}"])
+    totals = [sum(sides.get(node, 0.0) for sides in couplings.values()) for node in ("sumn", "sump")]
+    rows.append(["total", f"{totals[0]:.2f}", f"{totals[1]:.2f}", f"{round(totals[0] - totals[1], 3) + 0.0:+.3f}"])
+    return rows
+
+
 def layout_section(run):
-    checks = run.core_report["checks"]
-    rows = [[name, checks[name]["status"], checks[name]["items"][0]["text"] if checks[name]["items"] else ""]
-            for name in ("drc", "lvs", "pex") if name in checks]
-    gain = run.core_values.get("ota_dc_gain", [])
-    text = ("The OTA core is drawn in Magic from the kit's generators, with the input pair and the PMOS load\n"
-            "pair interdigitated in common centroid with dummies. The core's own sign-off gives the\n"
-            "following results.\n\n")
-    text += table(["Check", "Status", "Result"], rows)
-    if gain:
-        text += f"\nIts DC gain, extracted, is {span_text(gain)} dB over the five corners.\n"
-    return text + "\n.. image:: ota_core_layout.png\n"
+    rows = []
+    for cell, title, row, what, unit, digits in BLOCK_LAYOUTS:
+        report = run.blocks[cell]["report"]
+        checks = report["checks"]
+        status = [f"{name.upper()} {checks[name]['status']}" for name in ("drc", "lvs") if name in checks]
+        area = report["figures"].get(f"{cell}.area_um2")
+        values = run.blocks[cell]["values"].get(row, [])
+        numbers = [value for _, value in values]
+        figure = (f"{number(min(numbers), digits)} to {number(max(numbers), digits)} {unit}".strip()
+                  if numbers else "not measured")
+        rows.append([title, ", ".join(status) or "not run", f"{area:.0f}" if area else "not measured",
+                     f"{what}: {figure}"])
+    text = ("The OTA core, the sampling network and the CMFB are drawn in Magic from the kit's generators.\n"
+            "The core's input pair and PMOS loads are interdigitated in common centroid with dummies. Each\n"
+            "side of the network holds its Cs and Cf as two units each, AB over BA, inside a ring of dummy\n"
+            "capacitors, with the two sides mirrored and the top plates on the summing nodes. The CMFB's\n"
+            "sensing and refresh capacitors of both sides share one common-centroid array. Each block's own\n"
+            "configuration, extracted at the five corners, gives the following results.\n\n")
+    text += table(["Block", "Checks", "Area (um2)", "Row"], rows)
+    text += ("\nThe stage simulates the three blocks from Magic's extraction with the parallel fingers of each\n"
+             "device merged. The wiring capacitance of the summing nodes in the extracted network, in fF, is\n"
+             "given in the following table. The schematic benches had stood for it with 20 fF a node.\n\n")
+    text += table(["To", "sumn", "sump", "Difference"], summing_node_rows(run.blocks["sc_network"]["netlist"]))
+    return text + "".join(f"\n.. image:: {cell}_layout.png\n" for cell, *_ in BLOCK_LAYOUTS)
 
 
 def pending_section():
@@ -496,7 +559,7 @@ def datasheet(run, linearity_record, tracking_record):
         ".. image:: trim_search.png\n\n",
         heading("9. Modes after start-up", "="), "\n", modes_section(run, tracking_record), "\n",
         heading("10. Trim logic", "="), "\n", logic_section(run), "\n",
-        heading("11. Layout of the OTA core", "="), "\n", layout_section(run), "\n",
+        heading("11. Layout", "="), "\n", layout_section(run), "\n",
         heading("12. Open items", "="), "\n", pending_section(),
     ]
     return "".join(parts)
@@ -511,7 +574,7 @@ def main(arguments):
     options = parser.parse_args(arguments)
     try:
         text = datasheet(Run(options.build), Path(options.linearity), Path(options.tracking))
-    except (DatasheetError, KeyError, OSError) as error:
+    except (DatasheetError, model_fit.MeasureError, KeyError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(options.out).write_text(text)

@@ -230,21 +230,50 @@ def measure(path, top_name=None):
 #   lub_violations                 N+ areas in PWell with a part beyond 20 um
 #   <metal>_wide_space_violations  gaps below the wide-line space on one layer
 #   wide_space_violations          the same over all metal layers
+# With several layouts each one's figures come first under its top cell's
+# name, then the worst distance and the sums of the counts over all.
+
+def combined(results):
+    total = {}
+    for figures in results.values():
+        for name, value in figures.items():
+            if name == "lub_worst_um":
+                total[name] = max(total.get(name, 0.0), value)
+            else:
+                total[name] = total.get(name, 0) + value
+    return total
+
+
+def print_figures(figures, prefix=""):
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{prefix}{name} = {value:.2f}")
+        else:
+            print(f"{prefix}{name} = {value}")
+
 
 def main(arguments):
-    if len(arguments) not in (1, 2):
-        print("usage: python3 -m swecal.layout_rules GDS [TOPCELL]", file=sys.stderr)
+    if not arguments:
+        print("usage: python3 -m swecal.layout_rules GDS[:TOPCELL] ...", file=sys.stderr)
         return 2
+    results = {}
     try:
-        figures = measure(*arguments)
+        for argument in arguments:
+            path, _, top = argument.partition(":")
+            flat_name = top or Path(path).stem
+            if flat_name in results:
+                raise LayoutError(f"{argument}: cell {flat_name} is given twice")
+            results[flat_name] = measure(path, top or None)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if isinstance(value, float):
-            print(f"{name} = {value:.2f}")
-        else:
-            print(f"{name} = {value}")
+
+    if len(results) == 1:
+        print_figures(next(iter(results.values())))
+        return 0
+    for name, figures in results.items():
+        print_figures(figures, f"{name}_")
+    print_figures(combined(results))
     return 0
 
 

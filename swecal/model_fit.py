@@ -205,6 +205,15 @@ def cmim(element, area, edge):
     return area * width * length + edge * 2 * (width + length)
 
 
+def cmim_between(elements, plus, minus, area, edge):
+    """Sum of the cap_cmim units from one node (top plate) to another."""
+    units = [element for element in elements
+             if element.model == "cap_cmim" and element.nodes[:2] == [plus, minus]]
+    if not units:
+        raise MeasureError(f"no cap_cmim from {plus} to {minus}")
+    return sum(cmim(unit, area, edge) for unit in units)
+
+
 def node_capacitance(elements, node):
     """Sum of the capacitors of a netlist that touch one node."""
     return sum(spice_number(element.params["value"]) for element in elements

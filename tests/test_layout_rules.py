@@ -73,7 +73,7 @@ def figures_of(stdout):
 def test_hand_made_layout(case_path, reverse, tmp_path):
     case = Case(case_path)
     gds = case.write_gds(tmp_path / f"{case.top}.gds", reverse)
-    result = run_rules(gds, case.top)
+    result = run_rules(f"{gds}:{case.top}")
 
     if case.fails:
         assert result.returncode != 0
@@ -132,6 +132,36 @@ def test_truncated_gds_fails(tmp_path):
 
 def test_missing_top_cell_fails(tmp_path):
     gds = Case(CASES / "layout_lub_near.txt").write_gds(tmp_path / "lub_near.gds")
-    result = run_rules(gds, "nocell")
+    result = run_rules(f"{gds}:nocell")
     assert result.returncode != 0
     assert "no cell named nocell" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Several layouts
+# ---------------------------------------------------------------------------
+
+def test_several_layouts_add_up(tmp_path):
+    far = Case(CASES / "layout_lub_far.txt")
+    metal = Case(CASES / "layout_metal1_fail.txt")
+    near = Case(CASES / "layout_lub_near.txt")
+    paths = [case.write_gds(tmp_path / f"{case.top}_{index}.gds") for index, case in enumerate([far, metal, near])]
+    alone = [figures_of(run_rules(f"{path}:{case.top}").stdout) for path, case in zip(paths, [far, metal, near])]
+
+    result = run_rules(*(f"{path}:{case.top}" for path, case in zip(paths, [far, metal, near])))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+
+    assert figures["lub_violations"] == sum(each["lub_violations"] for each in alone)
+    assert figures["wide_space_violations"] == sum(each["wide_space_violations"] for each in alone)
+    assert figures["lub_violations"] > 0
+    assert figures["wide_space_violations"] > 0
+    assert figures["lub_worst_um"] == max(each["lub_worst_um"] for each in alone)
+    assert figures["lub_worst_um"] > min(each["lub_worst_um"] for each in alone)
+
+
+def test_one_bad_layout_of_several_fails(tmp_path):
+    gds = Case(CASES / "layout_lub_near.txt").write_gds(tmp_path / "lub_near.gds")
+    result = run_rules(f"{gds}", tmp_path / "absent.gds")
+    assert result.returncode != 0
+    assert result.stdout == ""

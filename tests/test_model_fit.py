@@ -140,6 +140,27 @@ def test_cmim_of_the_sampling_capacitor():
     assert model_fit.cmim(element, 1.5e-15, edge) == pytest.approx(1000.2e-15, abs=0.1e-15)
 
 
+UNITS = """.subckt sc_network sumn csn cfn avss
+x1 sumn csn cap_cmim w=18.2u l=18.2u
+x2 sumn cfn cap_cmim w=18.2u l=18.2u
+x3 sumn csn cap_cmim w=10u l=10u
+x4 csn sumn cap_cmim w=30u l=30u
+.ends sc_network
+"""
+
+
+def test_cmim_units_between_two_plates():
+    elements = model_fit.subckt_instances(UNITS, "sc_network")
+    total = model_fit.cmim_between(elements, "sumn", "csn", 1.5e-15, 40e-18)
+    assert total == pytest.approx((496.86 + 2.912 + 150.0 + 1.6) * 1e-15, abs=0.01e-15)
+
+
+def test_cmim_units_missing_fail():
+    elements = model_fit.subckt_instances(UNITS, "sc_network")
+    with pytest.raises(model_fit.MeasureError):
+        model_fit.cmim_between(elements, "sumn", "avss", 1.5e-15, 40e-18)
+
+
 def test_capacitance_on_a_node():
     elements = model_fit.subckt_instances(EXTRACTED, "ota_core")
     assert model_fit.node_capacitance(elements, "outp") == pytest.approx(3e-15)

@@ -167,9 +167,9 @@ The ports of the analog top level are listed in the following table.
 | model/ | real-number SystemVerilog model of the stage and its harness for the mismatch draws |
 | flow/ | script, settings and constraints of the OpenROAD flow of swecal_ctrl |
 | bench/ | ngspice benches, the stimulus generator, the drift, model, linearity and tracking commands and the records outside CI |
-| layout/ | Magic script of the drawn OTA core and its plot script |
+| layout/ | Magic scripts of the drawn OTA core, sampling network and CMFB, the finger merge of their extraction and the plot script |
 | swecal/ | measurements, noise estimates, the model fit and draws, the datasheet and its plots, and the own layout rule script |
-| signoff/ | sign-off configurations of the stage and the drawn core, locked limits and the pending list |
+| signoff/ | sign-off configurations of the stage and the three drawn blocks, their corners, locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet and its plots, linearity record, design review table and design notes |
 
@@ -204,15 +204,20 @@ python3 -m pip install pytest
 make typ test
 ```
 
-`make typ` builds the logic for d_cosim and the GDS of the core, and prints
+`make typ` builds the logic for d_cosim and the drawn blocks, and prints
 the residual offset, the trim code and the settled output. `make corners`
 and `make mc SEED=7` repeat the stage bench at the other corners and over
 mismatch, and `make signoff` runs the stage's sign-off. CI runs `.ci/run`.
 
-The drawn core is built by `make gds` into build/layout/ota_core.gds.
-`make layout` runs the core's own sign-off (DRC, LVS and the OTA gain on
-the extracted core at the five corners), and `make layout-png` redraws
-doc/ota_core_layout.png, which needs matplotlib.
+The OTA core, the sampling network and the CMFB are drawn by `make gds`
+into build/layout/ota_core.gds, sc_network.gds and cmfb.gds. `make merged`
+extracts each of them with its own configuration and merges the parallel
+fingers of each device into build/merged, which the stage configuration
+simulates. `make layout` runs each block's own sign-off (DRC, LVS and its
+row on the extracted block at the five corners: the OTA gain, the
+network's closed-loop gain and the CMFB's phase margin), and
+`make layout-png` redraws the three plots doc/*_layout.png, which needs
+matplotlib.
 
 `make model` runs the model bench at the five corners. At each corner it
 fits the model from its block benches, runs 1000 fixed-seed mismatch draws
