@@ -41,7 +41,9 @@ save v(outp) v(outn) v(phi2_src) v(clk) v(rstn) v(done) v(busy) v(cal) v(idle) v
 * takes its inputs on accepted steps only.
 set xtrtol=7
 
-tran 0.5n 15.11u 0 20n uic
+* A 10 ns step limit, half the stage bench's, because the 20 ns limit stopped
+* at fast_hot with the drawn blocks (timestep too small at 11.35 us).
+tran 0.5n 15.11u 0 10n uic
 let vdiff = v(outp) - v(outn)
 let common = 0.5 * (v(outp) + v(outn))
 let phi2 = v(phi2_src)

@@ -210,12 +210,12 @@ def capacitors(header, netlist_text, beta):
       next stage  11.55 x 11.55 um        200.1 + 1.8 =  202.0 fF
       Cc and Cr   two units of 5.72 um     98.2 + 1.8 =  100.0 fF each
       Cs and Cf   two units of 18.2 um    993.7 + 5.8 =  999.5 fF each
-      wiring on outp, 12 fF between blocks and the extracted wiring of the
-      drawn blocks
-    c_cal     = next stage + Cc + wiring, about 340 fF (Cf is parked at vcm)
+      wiring on outp, 12 fF between blocks and 60 fF extracted in the
+      three drawn blocks
+    c_cal     = next stage + Cc + wiring, about 375 fF (Cf is parked at vcm)
     c_refresh = Cr, 100 fF, across Cc in every phi2
     c_amp     = c_cal + Cr + Cf (1 - beta), Cf in series with Cs and the
-                summing-node capacitance, about 1.03 pF at beta 0.41
+                summing-node capacitance, about 1.06 pF at beta 0.41
     """
     corner = re.search(r"(?m)^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)\s*$", header)
     if not corner:

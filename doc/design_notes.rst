@@ -1135,3 +1135,56 @@ of the summing-node channel (-3.5 um for 3.5 um), which carries each side's
 TopMetal1 channel over the centre line and shorts sump to sumn. DRC stays
 clean, and the LVS match fails with "the ports sump and sumn are shorted"
 (signoff extract on a patched copy).
+
+9.7 Stage figures with the three drawn blocks
+---------------------------------------------
+
+The stage figures with the three drawn blocks are compared in the following
+table with those of the last run with the core alone drawn, extracted finger
+by finger (stage, untrimmed and drift, CI runs of e203277 and d3fd508).
+
+=====================================  ====================  ====================
+Figure                                 Core alone            Three drawn blocks
+=====================================  ====================  ====================
+Offset after calibration, 5 corners    20.3 to 22.5 uV       19.5 to 21.1 uV
+Offset after calibration, 10 samples   -45.0 to +34.6 uV     -41.7 to +53.4 uV
+Untrimmed sigma, 20 samples            0.834 mV              1.004 mV
+Settled output, 5 corners              0.99904 to 0.99939 V  0.99903 to 0.99937 V
+Settling to 0.1%, 5 corners            22.2 to 33.0 ns       23.2 to 34.5 ns
+Supply power, typ                      1.006 mW              1.010 mW
+Drift to 125 C, 10 samples             -99 to +105 uV        -156 to +179 uV
+=====================================  ====================  ====================
+
+The mismatch figures moved with the merged fingers, not with the drawn
+network and CMFB. The untrimmed bench was run again on the same 20 seeds
+with the core merged and the network and CMFB from their schematics
+(untrimmed, typ, signoff sim). Its offsets were within 0.03 mV of the CI
+run's with all three blocks drawn in every sample, and 19 of them gave a
+sigma of 0.910 mV against 0.911 mV. Over the same 19 seeds the core drawn
+finger by finger gave 0.856 mV, with other offsets in every sample, because
+a merged device draws one set of mismatch values where its fingers drew
+one each (section 3.10). Sample 16 of that run stopped the solver at 0.2 us
+(timestep too small on phi2); that configuration is not the one CI runs,
+where the sample ran through. The drift samples moved for the same reason,
+and are still within the stretch row's 200 uV.
+
+Without mismatch the offset moved by up to 1.4 uV, 2% of a trim step. The
+drawn network's summing nodes match to the printed precision, and the
+drawn CMFB loads outp with 0.11 fF more than outn, but the run was not
+repeated with each block drawn alone, so the share of each is not known.
+The settling time grew by up to 1.5 ns with the extracted wiring on the
+outputs, 21.0 fF in the network and 16.3 fF in the CMFB, which come on top
+of the 12 fF estimate between blocks that stays. The supply power grew by 0.5%,
+which is the switching of the extracted wiring on the phase lines of the
+network.
+
+9.8 Solver stop in the background bench at fast_hot
+---------------------------------------------------
+
+With the three drawn blocks the background bench stopped at fast_hot with
+"timestep too small" at 11.35 us, in the background search, with the stage
+bench's 20 ns step limit (CI run of e203277). The stop was repeated alone.
+A 10 ns limit ran through with 22.07 uV and 0.99903 V, and Gear
+integration with the 20 ns limit gave 25.10 uV and 0.99903 V (background,
+fast_hot, signoff sim). The bench now has the 10 ns limit, so that it keeps
+the integration method of the stage bench.

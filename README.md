@@ -34,14 +34,15 @@ again, loaded and read back.
 
 ## 2. Results
 
-The OTA core is drawn, and its extracted netlist (capacitance only) is
-simulated wherever a bench holds it. The other blocks are simulated from
-their schematics with estimated wire loads between blocks. The table gives
-each row of the specification with its latest figure and the run that made
-it. "CI" is the clean-clone run of `.ci/run` on commit 2193cc3, whose
-sign-off report holds the figure of every row at each corner and mismatch
-sample; the runs on c16e251 and 764e2b1 gave the same figures but for the
-flow's, because the logic was restructured after them.
+The OTA core, the sampling network and the CMFB are drawn. Each of them is
+signed off in its own configuration, extracted with capacitance only, and
+the stage simulates all three from Magic's extraction with the parallel
+fingers of each device merged ("three drawn blocks" below). The other
+blocks are simulated from their schematics with estimated wire loads
+between blocks. The table gives each row of the specification with its
+latest figure and the run that made it. "CI" is the clean-clone run of
+`.ci/run` on commit CI_COMMIT, whose sign-off reports hold the figure of
+every row at each corner and mismatch sample.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -95,6 +96,21 @@ offsets before and after trim, the linearity, the noise estimates and the
 start-up rule, and `make datasheet` writes it from the last sign-off run.
 The stage bench run time (section 7) is missed and stands on
 signoff/pending.
+
+The three drawn blocks are shown below (`make layout-png`). The core holds
+its input pair and PMOS loads in common centroid between dummies. Each side
+of the network holds Cs and Cf as two units each, AB over BA inside a ring
+of dummy capacitors, with the sides mirrored about the centre line and the
+top plates on the summing nodes. The CMFB holds the sensing and refresh
+capacitors of both sides in one common-centroid array with a dummy ring.
+Magic's extraction puts 23.95 fF of wiring on each summing node, 14.08 fF
+of it to avss and 4.6 fF to each bottom plate of the side, with the two
+sides equal to the printed precision (signoff extract of the network). The
+block benches had stood for this wiring with 20 fF a node.
+
+![OTA core](doc/ota_core_layout.png)
+![Sampling network](doc/sc_network_layout.png)
+![CMFB](doc/cmfb_layout.png)
 
 ## 3. Operation
 
