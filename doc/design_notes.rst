@@ -414,6 +414,21 @@ untrimmed sigma, with the other two blocks drawn as well, from 1.09 to
 mismatch figures of the merged netlists are therefore the more pessimistic
 ones.
 
+The clean-clone CI run of 8167afc, with all three blocks drawn and merged,
+the network's and the CMFB's configurations and the background bench at a
+10 ns step (section 9.8), took 26.9 minutes and 182.2 CPU minutes, against
+29.4 minutes and 211.3 CPU minutes on d3fd508 with the core alone drawn
+finger by finger. The rows of the stage took 21.1 minutes and its faults
+3.1. Over the runs of the benches, the stage took 54.0 CPU minutes against
+63.8, the drift samples 45.1 against 51.3, the untrimmed samples 18.1
+against 21.7, and the three block benches that hold the core (bias_startup,
+dac_weights and sc_switch) 11.9 against 21.5, while the background bench
+took 20.1 against 20.3 with its shorter step. A stage run under CI's load
+took 2.7 to 3.3 minutes at the five corners, 2.7 at slow_hot.
+make typ took 3.5 minutes alone on the design machine with the three
+blocks merged, against 4.2 minutes with the core extracted finger by
+finger, so the 3-minute target of the stage bench stays open.
+
 4. Mismatch
 ===========
 
@@ -1097,7 +1112,9 @@ so a gain above 2 is a capacitor ratio error, and the upper bound allows
 the same 0.4%. On the schematic the gain was 1.9983 to 1.9987 over the five
 corners, 0.02 to 0.03% below the formula with the OTA gain of ota_ac, and
 the gate-drain feedback of the pair accounts for that at typ (sc_gain,
-schematic network and core, signoff sim).
+schematic network and core, signoff sim). With the network drawn and
+extracted it was 1.9982 to 1.9987 (sc_gain, five corners, CI run of
+e203277).
 
 9.3 Gate bar notches in the network
 -----------------------------------

@@ -528,8 +528,10 @@ def datasheet(run, linearity_record, tracking_record):
         "=" * 39 + "\nswecal offset-trimmed gain-of-two stage\n" + "=" * 39 + "\n\n",
         f"Figures are taken from the sign-off run in build/signoff of {run.when:%Y-%m-%d %H:%M} UTC, "
         f"written at commit {commit()}.\nEach figure names its bench and whether it comes from the model, "
-        "from schematics, or with the\nextracted OTA core. signoff labels every kind-models row 'schematic' in "
-        "its own table, so the\nnetlist is read here from each run folder.\n\n",
+        "from schematics, or with\nsome drawn blocks extracted. The three drawn blocks are the OTA core, the "
+        "sampling network and the\nCMFB, each extracted by Magic with the parallel fingers of a device merged. "
+        "signoff labels every\nkind-models row 'schematic' in its own table, so the netlist is read here from "
+        "each run folder.\n\n",
         heading("1. Description", "="), "\n",
         "swecal is a fully differential switched-capacitor stage with a gain of two for IHP SG13G2, placed\n"
         "ahead of a 12-bit SAR converter. A telescopic cascode OTA with PMOS cascode loads amplifies in a\n"

@@ -41,48 +41,62 @@ fingers of each device merged ("three drawn blocks" below). The other
 blocks are simulated from their schematics with estimated wire loads
 between blocks. The table gives each row of the specification with its
 latest figure and the run that made it. "CI" is the clean-clone run of
-`.ci/run` on commit CI_COMMIT, whose sign-off reports hold the figure of
+`.ci/run` on commit 8167afc, whose sign-off reports hold the figure of
 every row at each corner and mismatch sample.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset after calibration | within 200 uV | 20.3 to 22.5 uV | stage, five corners, extracted core, CI |
-| Trim code found | not 0 or 255 | 127 | stage, five corners, extracted core, CI |
-| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, extracted core, CI |
-| Settling of a 1 V step to 0.1% | at most 90 ns | 22.2 to 33.0 ns | stage, five corners, extracted core, CI |
-| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99934 V | stage, typ, extracted core, CI |
-| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99904 to 0.99939 V | stage, five corners, extracted core, CI |
-| Supply power | at most 2 mW | 1.006 mW | stage, typ, extracted core, CI |
-| Offset after calibration, mismatch | within 200 uV | -45.0 to +34.6 uV | stage, typ, 10 mismatch samples, extracted core, CI |
-| Trim code found, mismatch | not 0 or 255 | 102 to 135 | stage, typ, 10 mismatch samples, extracted core, CI |
-| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 0.834 mV | untrimmed, typ, 20 mismatch samples, extracted core, CI |
-| OTA DC gain | at least 60 dB | 73.2 to 74.6 dB | ota_ac, five corners, extracted core, CI (both configurations) |
-| Loop phase margin, 200 fF | at least 60 deg | 82.6 to 84.9 deg | loop, five corners, extracted core, CI |
-| CM loop phase margin, worse load | at least 45 deg | 79.4 to 81.2 deg | cmfb_loop, five corners, extracted core, CI |
-| Bias start-up | at most 2000 ns | 6.5 to 14.9 ns | bias_startup, five corners, schematic, CI |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -99 to +105 uV | drift, typ, 10 mismatch samples, extracted core, CI |
-| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, schematic, CI |
+| Offset after calibration | within 200 uV | 19.5 to 21.1 uV | stage, five corners, three drawn blocks, CI |
+| Trim code found | not 0 or 255 | 127 | stage, five corners, three drawn blocks, CI |
+| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, three drawn blocks, CI |
+| Settling of a 1 V step to 0.1% | at most 90 ns | 23.2 to 34.5 ns | stage, five corners, three drawn blocks, CI |
+| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99932 V | stage, typ, three drawn blocks, CI |
+| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99903 to 0.99937 V | stage, five corners, three drawn blocks, CI |
+| Supply power | at most 2 mW | 1.010 mW | stage, typ, three drawn blocks, CI |
+| Offset after calibration, mismatch | within 200 uV | -41.7 to +53.4 uV | stage, typ, 10 mismatch samples, three drawn blocks, CI |
+| Trim code found, mismatch | not 0 or 255 | 116 to 137 | stage, typ, 10 mismatch samples, three drawn blocks, CI |
+| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 1.004 mV | untrimmed, typ, 20 mismatch samples, three drawn blocks, CI |
+| OTA DC gain | at least 60 dB | 73.2 to 74.6 dB | ota_ac, five corners, extracted core and CMFB, CI (and the core's configuration) |
+| Loop phase margin, 200 fF | at least 60 deg | 82.8 to 85.1 deg | loop, five corners, extracted core and CMFB, CI |
+| CM loop phase margin, worse load | at least 45 deg | 79.8 to 81.6 deg | cmfb_loop, five corners, three drawn blocks, CI |
+| Bias start-up | at most 2000 ns | 6.5 to 15.0 ns | bias_startup, five corners, extracted core, CI |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -156 to +179 uV | drift, typ, 10 mismatch samples, three drawn blocks, CI |
+| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, extracted core, CI |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core, CI |
 | Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core, CI |
 | Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, five corners, extracted core, CI |
 | level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic, CI |
-| LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 12.8 um | layout_rules, GDS of the core, CI |
-| Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the core, CI |
-| Drawn core DRC and LVS | clean | 0 errors, match | signoff run of the core's configuration, CI |
-| Offset after calibration, 1000 draws | within 200 uV | worst 80.0 to 121.4 uV | model, five corners, CI |
-| Model against transistors, settled output | within 2 mV | 0.18 to 0.30 mV | model, five corners, extracted core, CI |
+| Network closed-loop gain | 1.992 to 2.008 (own) | 1.9982 to 1.9987 | sc_gain, five corners, extracted network, CI (the network's configuration) |
+| CMFB phase margin | at least 45 deg (own) | 80.4 to 82.6 deg | cmfb_loop, five corners, extracted CMFB, CI (the CMFB's configuration) |
+| LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 12.8 um | layout_rules, GDS of the three drawn blocks, CI |
+| Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the three drawn blocks, CI |
+| Drawn blocks DRC and LVS | clean | 0 errors, match, in each of the three | signoff run of each block's configuration, CI |
+| Offset after calibration, 1000 draws | within 200 uV | worst 91.7 to 113.5 uV | model, five corners, fitted from the three drawn blocks, CI |
+| Model against transistors, settled output | within 2 mV | 0.19 to 0.30 mV | model, five corners, three drawn blocks, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
 | Routing violations, setup and hold slack | 0, at least 0 ns | 0, 74.6 ns, 0.115 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
-| Offset after a background search | within 200 uV (own) | 20.3 to 22.5 uV | background, five corners, extracted core, CI |
-| Settled output after a background search | 0.99 to 1.01 V (own) | 0.99904 to 0.99939 V | background, five corners, extracted core, CI |
-| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 92.5 to 137.8 uV | model, five corners, CI |
-| Worst offset over a 27 to 125 C ramp, code held | (record) | 247.5 uV | tracking, typ, 1000 draws, model, make tracking |
-| Worst offset over a 27 to 125 C ramp, background on | (record) | 134.4 uV | tracking, typ, 1000 draws, model, make tracking |
+| Offset after a background search | within 200 uV (own) | 20.1 to 22.1 uV | background, five corners, three drawn blocks, CI |
+| Settled output after a background search | 0.99 to 1.01 V (own) | 0.99903 to 0.99937 V | background, five corners, three drawn blocks, CI |
+| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 91.9 to 126.9 uV | model, five corners, fitted from the three drawn blocks, CI |
+| Worst offset over a 27 to 125 C ramp, code held | (record) | 247.5 uV | tracking, typ, 1000 draws, model of the extracted core, make tracking |
+| Worst offset over a 27 to 125 C ramp, background on | (record) | 134.4 uV | tracking, typ, 1000 draws, model of the extracted core, make tracking |
 
 Rows marked (own) are the project's rows on blocks, layout and the modes
-after start-up. The block rows are printed and gate nothing, and the two
-layout rows and the three rows of the modes gate the stage configuration.
+after start-up. The block rows of the stage configuration are printed and
+gate nothing. The two layout rows and the three rows of the modes gate the
+stage configuration, and the network's gain and the CMFB's phase margin
+gate the configurations of those blocks. The linearity and tracking
+records were made with the core alone drawn, extracted finger by finger,
+and were not run again.
+
+Against the last CI run with the core alone drawn and extracted finger by
+finger (d3fd508), the offset after calibration at the five corners moved
+from 20.3 to 22.5 uV to 19.5 to 21.1 uV, the settled output from 0.99904 to
+0.99939 V to 0.99903 to 0.99937 V, and the untrimmed sigma from 0.834 to
+1.004 mV. The sigma moved with the merged fingers, which draw one set of
+mismatch values a device where the fingers drew one each, and not with the
+drawn network and CMFB (design notes, sections 3.10 and 9.7).
 
 The power-up and crossing records are kept in the design notes, section 6.
 They were made with the logic before the modes after start-up, which those
@@ -208,6 +222,16 @@ bias loss and a reset in slots and searches. A second Icarus test fails on
 any unknown output after reset. The OpenROAD flow of
 the logic is the stock ORFS flow under $FLOW_HOME, run by flow/flow.py.
 
+Each drawn block has a configuration of its own (signoff/ota_core.toml,
+sc_network.toml and cmfb.toml), which holds zero DRC errors, an LVS match
+and the block's row on its extraction at the five corners. The decks of
+these configurations take the other blocks from their schematics. Planted
+faults in tests/faults/ must each fail a check that passes without them:
+three in circuits, two in the logic, and two in the layout scripts (a drain
+strip of the core's input pair on the wrong bus, and a sign slip that
+carries one summing-node channel of the network over the centre line onto
+the other, which LVS must catch).
+
 ## 6. Running
 
 The kit must be under $PDK_ROOT and the OpenROAD flow under $FLOW_HOME,
@@ -262,13 +286,13 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
-`make typ` took 4.2 minutes on one thread on the design machine (stage,
-typ, extracted core, nothing else running), against a target of 3
-minutes, which is still open. CI (`.ci/run` on a clean clone with an
-empty HOME) took 26.8 minutes on the 8 cores of the design machine on
-commit 2193cc3, and 29.4 minutes with the same figures on d3fd508, against
-a target of 30 minutes. The solver settings and
-records behind these times are in the design notes, sections 3.8 and 3.9.
+`make typ` took 3.5 minutes on one thread on the design machine (stage,
+typ, three drawn blocks, nothing else running), against a target of 3
+minutes, which is still open. It took 4.2 minutes with the core alone
+drawn and extracted finger by finger. CI (`.ci/run` on a clean clone with
+an empty HOME) took 26.9 minutes on the 8 cores of the design machine on
+commit 8167afc, against a target of 30 minutes. The solver settings and
+records behind these times are in the design notes, sections 3.8 to 3.10.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
