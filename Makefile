@@ -138,7 +138,7 @@ clean:
 MAGIC    ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN    := ota_core sc_network cmfb
+DRAWN    := ota_core sc_network cmfb trim_dac bias_gen
 GDS      := $(DRAWN:%=build/layout/%.gds)
 MERGED   := $(DRAWN:%=build/merged/%.spice)
 
@@ -149,20 +149,25 @@ gds: $(GDS)
 merged: $(MERGED)
 
 # Magic exits 0 after a script error, so the GDS is removed first and must reappear
-build/layout/%.gds: layout/%.tcl layout/common.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 	@mkdir -p $(dir $@)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log
 	test -s $@
+	$(PYTHON) layout/extblock.py $@
 
 # Magic's extraction, one device a finger, with parallel fingers merged for
 # the whole-circuit runs. The block's own configuration extracts it, because
-# the stage's writes its own netlist over build/extracted.
+# the stage's writes its own netlist over build/extracted. A configuration
+# that signs off on the merged netlist itself has its extracted key taken
+# away for this.
+EXTRACT_trim_dac := -D merged=
+
 build/merged/%.spice: build/layout/%.gds circuit/%.spice layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml $*
+	$(SIGNOFF) extract signoff/$*.toml $* $(EXTRACT_$*)
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-layout: gds
+layout: merged
 	for cell in $(DRAWN); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 layout-png: $(GDS)

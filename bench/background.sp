@@ -8,7 +8,7 @@ swecal background: warm start, one background search and the conversions after i
 .include $ROOT/bench/stage_dut.inc
 
 * Solver settings of the stage bench (design notes, section 3.8)
-.option method=trap reltol=1e-4 chgtol=1e-13
+.option method=trap reltol=1e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -41,9 +41,10 @@ save v(outp) v(outn) v(phi2_src) v(clk) v(rstn) v(done) v(busy) v(cal) v(idle) v
 * takes its inputs on accepted steps only.
 set xtrtol=7
 
-* A 10 ns step limit, half the stage bench's, because the 20 ns limit stopped
-* at fast_hot with the drawn blocks (timestep too small at 11.35 us).
-tran 0.5n 15.11u 0 10n uic
+* A 5 ns step limit, a quarter of the stage bench's. At fast_hot the 20 ns
+* limit stopped with three drawn blocks (timestep too small at 11.35 us) and
+* the 10 ns limit with five (at 9.35 us, on phi2).
+tran 0.5n 15.11u 0 5n uic
 let vdiff = v(outp) - v(outn)
 let common = 0.5 * (v(outp) + v(outn))
 let phi2 = v(phi2_src)

@@ -3,6 +3,8 @@ Trim DAC bit weights and rounding shift, input-referred through the OTA
 * dac_weights.sp  Trim DAC bit weights through an OTA DC servo
 * ---------------------------------------------------------------------------
 
+.include $ROOT/circuit/bias_gen.spice
+
 .option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
 .param code=0 rnd=0
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
@@ -80,15 +82,15 @@ let valid = 1
 
 * operating point at code 0
 op
-* No probe into the OTA, whose devices are renumbered when it is extracted
-let gmrep = @n.xdut.xrep_p.nsg13_hv_nmos[gm]
-let tailmargin = @n.xdut.xrtail.nsg13_hv_nmos[vds] - @n.xdut.xrtail.nsg13_hv_nmos[vdss]
+* Nodes only, because the drawn DAC's devices are renumbered in its
+* extraction. The model bench finds the replica by its terminals.
 let vbp = v(xdut.vbp)
+let vtail = v(xdut.rtail)
 let span = v(xdut.vhi) - v(xdut.vlo)
 let idac = -i(vdacdd) * 1e6
 let idiv = -i(vcmref) * 1e6
 let vxp = v(xp)
-echo "info replica gm $&gmrep S, replica tail vds-vdsat $&tailmargin V"
+echo "info replica tail $&vtail V"
 echo "info vbp $&vbp V, divider span $&span V, xp $&vxp V"
 echo "info trim supply $&idac uA, divider $&idiv uA"
 

@@ -11,7 +11,7 @@ swecal held: two conversions at a held trim code, -vin then +vin
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models hold the step short at every phase edge.
 * Trapezoidal integration, as in the stage bench (design notes, section 3.8).
-.option method=trap reltol=1e-4 chgtol=1e-13
+.option method=trap reltol=1e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies and reference

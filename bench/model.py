@@ -136,17 +136,19 @@ def fit_loop(work, header, netlist, cells):
     return loop_gain, measure.loop(directory)["ugf_mhz"] * 1e6
 
 
-def fit_dac(work, header, netlist, cells):
+def fit_dac(work, header, netlist, cells, dac):
     """Nominal trim figures, and the operating point that the DAC draws need.
 
     A unit is four 0.4/10 um devices in series, which act as one 0.4/40 um
-    device at a quarter of the current of one 0.4/10 um finger of xref at the
-    same gate voltage. Both then run at the same inversion level, so the
-    unit's gm/Id is read from xref.
+    device at a quarter of the current of one 0.4/10 um finger of the
+    reference diode at the same gate voltage. Both then run at the same
+    inversion level, so the unit's gm/Id is read from the diode. The diode
+    and the replica pair are probed under the names that dac, found by
+    their terminals in the simulated netlist, gives them.
     """
-    probe_list = [(f"{name} {quantity}", f"@n.xdut.{name}.nsg13_hv_{kind}[{quantity}]")
-                  for name, kind in (("xref", "pmos"), ("xrep_p", "nmos"), ("xrep_n", "nmos"))
-                  for quantity in ("gm", "ids")]
+    devices = (("reference", "pmos"), ("replica_p", "nmos"), ("replica_n", "nmos"))
+    probe_list = [(f"{role} {quantity}", f"@n.xdut.{dac.names[role]}.nsg13_hv_{kind}[{quantity}]")
+                  for role, kind in devices for quantity in ("gm", "ids")]
     probe_list.append(("span v", "v(xdut.vhi) - v(xdut.vlo)"))
 
     directory = work / "dac_weights"
@@ -155,14 +157,14 @@ def fit_dac(work, header, netlist, cells):
     found = probes(log, probe_list)
     names = ["lsb_uv", "t0_uv", "round_lsb"] + [f"bit_{bit}_lsb" for bit in range(model_fit.BITS)]
     values = figures(log, names)
-    gm_rep = (found[("xrep_p", "gm")] + found[("xrep_n", "gm")]) / 2
-    id_rep = (abs(found[("xrep_p", "ids")]) + abs(found[("xrep_n", "ids")])) / 2
+    gm_rep = (found[("replica_p", "gm")] + found[("replica_n", "gm")]) / 2
+    id_rep = (abs(found[("replica_p", "ids")]) + abs(found[("replica_n", "ids")])) / 2
     return {
         "lsb": values["lsb_uv"] * 1e-6,
         "t0": values["t0_uv"] * 1e-6,
         "round_lsb": values["round_lsb"],
         "weights": [values[f"bit_{bit}_lsb"] for bit in range(model_fit.BITS)],
-        "unit_gm_id": found[("xref", "gm")] / abs(found[("xref", "ids")]),
+        "unit_gm_id": found[("reference", "gm")] / abs(found[("reference", "ids")]),
         "replica_id_gm": id_rep / gm_rep,
         "replica_span": found[("span", "v")],
     }
@@ -321,6 +323,7 @@ class Circuit:
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.netlist_text = Path(self.netlist).read_text()
         self.cells = netlist_cells(self.netlist_text)
+        self.dac = model_fit.dac_layout(model_fit.subckt_instances(self.netlist_text, "trim_dac"))
         self.clock = time.monotonic()
 
     def step(self, name):
@@ -342,7 +345,7 @@ def fit(circuit, held_level=None):
         held = pool.submit(held_transistor, *arguments, held_level) if held_level is not None else None
         ota = pool.submit(fit_ota, *arguments, devices)
         loop = pool.submit(fit_loop, *arguments)
-        dac = pool.submit(fit_dac, *arguments)
+        dac = pool.submit(fit_dac, *arguments, circuit.dac)
         transfer = pool.submit(fit_transfer, *arguments)
         estimates = pool.submit(fit_noise, *arguments)
         a0, i_tail, point = ota.result()
@@ -405,14 +408,13 @@ def fit_and_draw(circuit, held_level=None):
     """
     kit = Path(os.environ["PDK_ROOT"]) / KIT_MODELS
     coefficients = model_fit.kit_coefficients((kit / "sg13g2_moshv_mismatch.lib").read_text())
-    dac = model_fit.dac_layout(model_fit.subckt_instances((ROOT / "circuit" / "trim_dac.spice").read_text(), "trim_dac"))
     latch = model_fit.latch_pair(model_fit.subckt_instances((ROOT / "circuit" / "latch.spice").read_text(), "latch"))
 
     params, curve, table, trim, noise_figures, settled = fit(circuit, held_level)
     model = circuit.work / "model"
     write_params(model, params, curve)
 
-    setup = model_fit.Setup(coefficients, table, dac, trim["unit_gm_id"], trim["weights"], trim["round_lsb"],
+    setup = model_fit.Setup(coefficients, table, circuit.dac, trim["unit_gm_id"], trim["weights"], trim["round_lsb"],
                             trim["replica_id_gm"], trim["replica_span"], latch)
     sets = model_fit.draws(SEED, DRAWS, setup)
     (model / "draws.txt").write_text("".join(item.line() + "\n" for item in sets))

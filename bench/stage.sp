@@ -13,8 +13,9 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 * edge. reltol stays at 1e-4, since 1e-3 stopped the solver at fast_cold
 * and turned the first decision of the search at slow_cold. Trapezoidal
 * integration in place of gear took about a tenth off the run time with the
-* same codes (design notes, section 3.8).
-.option method=trap reltol=1e-4 chgtol=1e-13
+* same codes (design notes, section 3.8). The KLU solver took a sixth off
+* again with the same figures (section 10.8).
+.option method=trap reltol=1e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies

@@ -15,7 +15,8 @@ R9 and P1 are covered by records that are too long for CI: the power-up run
 (make powerup) and the crossing runs (make crossings), whose figures are kept in
 the design notes, section 6. Case P1 came from a second reading of the plan.
 Findings M1 to M5 came from the review of the modes after start-up and the next
-drawn blocks, in the second table.
+drawn blocks, in the second table, and D1 to D4 from the review of the
+remaining drawn blocks and the macro, in the third.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +137,7 @@ reviewed before they were built. Each finding is kept below in the same form.
        of every whole-circuit run, which would take a stage run to about 10
        minutes and CI to about 50. The background bench was budgeted at
        12 us, shorter than its bias wait, search, busy tail and conversions
-   * - high
+     - high
      - The sampling network and the CMFB are drawn next, and the trim DAC
        stays schematic until a merged extraction of its fingers has been
        timed. The background bench is budgeted at 13 to 15 us
@@ -145,8 +146,11 @@ reviewed before they were built. Each finding is kept below in the same form.
        15.11 us. The sampling network and the CMFB are drawn and signed off
        in their own configurations, and the stage simulates all three drawn
        blocks with their fingers merged (design notes, section 9). The
-       trim DAC stays schematic, and its merged extraction has not been
-       timed
+       trim DAC is drawn with the series nodes of each bit strapped, and
+       its 1,516 fingers merge into the schematic's 64 MOS. Stage runs at
+       typ and slow_hot with the merged DAC took 7% longer than with the
+       schematic DAC, with the same codes and offsets within 0.8 uV
+       (design notes, section 10.2)
    * - M2
      - idle high at one edge starts a slot, idle low at the next abandons it
        with busy held four more cycles, and idle high two cycles later starts
@@ -194,3 +198,72 @@ reviewed before they were built. Each finding is kept below in the same form.
        falls, after a search whose bit-6 slot railed the outputs. The
        offset came within 0.1 uV of the stage bench's, so the tail was not
        lengthened
+
+3. Remaining drawn blocks and the macro
+=======================================
+
+The plan to draw the trim DAC, the bias generator, the latch, the phase
+generator, the level shifters and then the analog macro was reviewed before
+the drawing started. Each finding is kept below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - dac_weights probed xrep_p and xrtail by name, and the model bench read
+       xref, xrep_p and xrep_n by name. A merged extraction renames every
+       device, so both would stop at every corner once the DAC is drawn
+     - high
+     - dac_weights prints node voltages only. The model finds the reference
+       diode, the replica pair and every unit stack by their terminals in
+       the simulated netlist (gate vbp, the switch that steers into xp, the
+       divider taps vhi and vlo), and takes c_cal from the extracted outp
+       wiring
+     - dac_weights at every corner in the DAC's own configuration, and the
+       model bench at every corner in the stage configuration, both on the
+       merged extraction of the drawn DAC. Tests of the model fit find the
+       DAC in a netlist whose devices are renamed and turned
+   * - D2
+     - pcas_ref_source and dac_bit6_size patched only the schematics, which no
+       bench simulates once both blocks are drawn, so both faults would be
+       missed
+     - high
+     - Each patch changes the schematic and the layout script alike and sets
+       a build key that rebuilds the merged extraction, so LVS still matches
+       and the simulated netlist carries the slip
+     - The stage configuration's faults in CI: pcas_ref_source must fail
+       ota_dc_gain and dac_bit6_size must fail offset_trimmed_model, each on
+       the rebuilt extraction
+   * - D3
+     - Seven more configurations with DRC, LVS and a row at five corners,
+       three of them repeating benches of the stage configuration, would take
+       CI to 220 to 240 CPU minutes
+     - high
+     - A block row moves into the block's own configuration with its bench
+       and is never copied. dac_weights and its printed rows moved to the
+       DAC's configuration, which signs off on the merged extraction. The
+       bias generator's row comes from a bench of its own (bias_gm), and the
+       locked start-up row stays in the stage configuration
+     - The CPU time of the clean-clone CI run, recorded after each drawing
+       (design notes, sections 10.8, 10.9 and 10.13). With the DAC and the
+       bias generator drawn it is over both limits, and signoff/pending
+       holds it
+   * - D4
+     - A macro listed in the stage configuration hides its children's
+       layouts, so the locked OTA gain, loop and CM phase margin and start-up
+       rows would be judged on schematics
+     - high
+     - swecal_analog is never listed in the stage configuration. The macro is
+       signed off in its own configuration, and its wiring reaches the
+       whole-circuit benches as its top-level extraction with the leaves
+       abstracted
+     - Not covered yet, because the macro is not drawn. It is covered once
+       the macro is drawn, by reading the netlists that signoff writes for
+       one whole-circuit bench and one block bench
+

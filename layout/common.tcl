@@ -71,6 +71,17 @@ proc unit {name generator x y flip parameters} {
     select clear
 }
 
+# Metal2 gate contact bar of a unit, above its diffusion or below when
+# flipped
+proc gate_bar {y width flip} {
+    if {$flip} {
+        set edge [expr {$y - $width / 2.0}]
+        return [list [expr {$edge - 0.365}] [expr {$edge - 0.075}]]
+    }
+    set edge [expr {$y + $width / 2.0}]
+    return [list [expr {$edge + 0.075}] [expr {$edge + 0.365}]]
+}
+
 proc via1_strip {x y1 y2} {
     rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
 }

@@ -98,12 +98,37 @@ def merge_group(name, fingers):
             f"pd={totals['pd']:.6g} ps={totals['ps']:.6g} ng={len(fingers)} {extra}").rstrip()
 
 
+# A tie of at least this many ohms to ground holds a net that no device
+# reaches
+FLOAT_TIE = 1e12
+
+
+def floating_nets(lines, connected):
+    """Nets held only by a tie to ground and capacitors.
+
+    Magic extracts the body of each poly resistor as a net of its own that
+    no terminal reaches, and the extraction ties it to ground through a
+    huge resistor. Such nodes made the whole-circuit runs stiff, and the
+    kit's rppd model carries the body's capacitance itself, so the nets are
+    dropped with their capacitors.
+    """
+    found = set()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "rR" and "0" in words[1:3]:
+            net = words[2] if words[1] == "0" else words[1]
+            if net not in connected and value(words[3]) >= FLOAT_TIE:
+                found.add(net)
+    return found
+
+
 def merge(text):
     lines = logical_lines(text)
     groups = {}
     order = []
     kept = []
-    counts = {"fingers": 0, "dropped": 0, "devices": 0}
+    connected = set()
+    counts = {"fingers": 0, "dropped": 0, "devices": 0, "floating": 0, "floating_ff": 0.0}
     subckt = None
 
     for line in lines:
@@ -114,6 +139,7 @@ def merge(text):
         head = words[0].lower()
         if head == ".subckt":
             subckt = words[1]
+            connected.update(words[2:])
             kept.append(line)
         elif head == ".ends":
             if subckt is None:
@@ -129,15 +155,19 @@ def merge(text):
             if finger.shorted():
                 counts["dropped"] += 1
                 continue
+            connected.update((finger.drain, finger.gate, finger.source, finger.bulk))
             key = finger.key()
             if key not in groups:
                 groups[key] = []
                 order.append(key)
             groups[key].append(finger)
         elif head.startswith("x") and len(words) > 3 and words[1] == words[2] and "=" not in words[3]:
-            # A dummy capacitor with both plates on one net
+            # A dummy capacitor or resistor with both ends on one net
             counts["dropped"] += 1
-        elif head[0] in "xcr":
+        elif head[0] == "x":
+            connected.update(word for word in words[1:] if "=" not in word)
+            kept.append(line)
+        elif head[0] in "cr":
             kept.append(line)
         else:
             raise NetlistError(f"unexpected line '{line}'")
@@ -146,7 +176,18 @@ def merge(text):
         raise NetlistError(f"subcircuit {subckt} has no .ends")
     if counts["fingers"] == 0:
         raise NetlistError("no MOS device in the netlist")
-    return "\n".join(kept) + "\n", counts
+
+    floating = floating_nets(kept, connected)
+    counts["floating"] = len(floating)
+    result = []
+    for line in kept:
+        words = line.split()
+        if words and words[0][0] in "cCrR" and floating & set(words[1:3]):
+            if words[0][0] in "cC":
+                counts["floating_ff"] += value(words[3]) * 1e15
+            continue
+        result.append(line)
+    return "\n".join(result) + "\n", counts
 
 
 def main(arguments):
@@ -167,9 +208,10 @@ def main(arguments):
 
     output = Path(options.merged)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(f"* merged from {path.name}: {counts['fingers']} fingers into {counts['devices']} devices, "
-                      f"{counts['dropped']} shorted dummies dropped\n" + text)
-    print(f"{path.name}: {counts['fingers']} fingers into {counts['devices']} devices, {counts['dropped']} dummies dropped")
+    summary = (f"{counts['fingers']} fingers into {counts['devices']} devices, {counts['dropped']} shorted dummies "
+               f"dropped, {counts['floating']} floating resistor bodies dropped with {counts['floating_ff']:.1f} fF")
+    output.write_text(f"* merged from {path.name}: {summary}\n" + text)
+    print(f"{path.name}: {summary}")
     return 0
 
 

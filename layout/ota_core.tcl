@@ -40,16 +40,6 @@ set common {guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 100}
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Gate contact bar (metal2) of a unit
-proc gate_bar {y width flip} {
-    if {$flip} {
-        set edge [expr {$y - $width / 2.0}]
-        return [list [expr {$edge - 0.365}] [expr {$edge - 0.075}]]
-    }
-    set edge [expr {$y + $width / 2.0}]
-    return [list [expr {$edge + 0.075}] [expr {$edge + 0.365}]]
-}
-
 # Bias gate line across the whole cell, pinned at its left end
 proc gate_line {net y1 y2} {
     global edge_x

@@ -19,14 +19,14 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB_12BIT_MV = 2000.0 / 4096
 OFFSET_LIMIT_UV = 200.0
 EXTRACTED_MARK = re.compile(r"(?m)^\* (\w+), extracted by (?:Magic|the project)$")
-DRAWN = {"ota_core": "core", "sc_network": "network", "cmfb": "CMFB"}
-ALL_DRAWN = "three drawn blocks"
+DRAWN = {"ota_core": "core", "sc_network": "network", "cmfb": "CMFB", "trim_dac": "DAC", "bias_gen": "bias"}
+ALL_DRAWN = "five drawn blocks"
 MODEL_BENCHES = {"model"}
 
 # Benches that run once with no corner, and what each one judges
 ONE_RUN_BENCHES = {"rtl": "RTL around the stage model (Icarus)",
                    "flow": "routed swecal_ctrl, extracted by OpenROAD",
-                   "layout_rules": "GDS of the three drawn blocks, own rule script"}
+                   "layout_rules": "GDS of the five drawn blocks, own rule script"}
 
 
 class DatasheetError(Exception):
@@ -108,6 +108,8 @@ class Run:
             folder = self.build / cell
             self.blocks[cell] = {"report": read_report(folder / "report.json"),
                                  "values": read_values(folder / "spec" / "values.csv"),
+                                 "config": load_toml(ROOT / "signoff" / f"{cell}.toml"),
+                                 "folder": folder,
                                  "netlist": folder / "netlists" / f"{cell}.spice"}
         self.when = datetime.datetime.fromtimestamp((self.stage / "report.json").stat().st_mtime,
                                                     tz=datetime.timezone.utc)
@@ -118,12 +120,13 @@ class Run:
     def figures(self, bench, where="typ"):
         return bench_figures(self.bench_run(bench, where))
 
-    def tag(self, bench):
+    def tag(self, bench, folder=None):
+        """The netlist of a bench's runs, from the stage's run or from a block's run folder."""
         if bench in MODEL_BENCHES:
             return f"fitted from the {ALL_DRAWN} at each corner"
         if bench in ONE_RUN_BENCHES:
             return ONE_RUN_BENCHES[bench]
-        folder = self.stage / "spec" / bench
+        folder = (folder or self.stage) / "spec" / bench
         runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
         if not runs:
             raise DatasheetError(f"bench {bench} left no run folder")
@@ -214,25 +217,28 @@ def pins():
             + table(["Pin", "Direction", "Domain", "Function"], PINS))
 
 
-def characteristics(run):
+def characteristics(run, config=None, values_by_row=None, report=None, folder=None):
+    config = config or run.config
+    values_by_row = run.values if values_by_row is None else values_by_row
+    report = report or run.report
     rows = []
-    for row in run.config["spec"]:
+    for row in config["spec"]:
         bench = row["figure"].split(".")[0]
-        values = run.values.get(row["name"])
+        values = values_by_row.get(row["name"])
         figure = f"{span_text(values)} {row.get('unit', '')}".strip() if values else "not measured"
         where = where_text(row, values) if values else ""
         if bench in ONE_RUN_BENCHES:
             where = "one run, no corner"
         rows.append([row["about"], f"{limit_text(row)} {row.get('unit', '')}".strip(), figure,
-                     where, f"{bench}, {run.tag(bench) if values else 'not run'}",
-                     status_of(run.report, row["name"])])
+                     where, f"{bench}, {run.tag(bench, folder) if values else 'not run'}",
+                     status_of(report, row["name"])])
     return table(["Row", "Limit", "Figure", "Where", "Bench, netlist", "Status"], rows)
 
 
 def offset_section(run):
     untrimmed = run.values.get("offset_untrimmed_sigma", [])
     model = run.figures("model")
-    steps = run.values.get("dac_lsb", [])
+    steps = run.blocks["trim_dac"]["values"].get("dac_lsb", [])
     rows = [
         ["Before trim, sigma", f"{span_text(untrimmed)} mV" if untrimmed else "not measured",
          "untrimmed, typ, 20 mismatch samples, " + run.tag("untrimmed")],
@@ -255,7 +261,7 @@ def offset_section(run):
     if steps:
         lsbs = [value for _, value in steps]
         text += (f"\nThe trim step at the OTA input is {number(min(lsbs), 3)} to {number(max(lsbs), 3)} uV over the "
-                 f"five corners (dac_weights, {run.tag('dac_weights')}), so the 8-bit code spans "
+                 f"five corners (dac_weights, {run.tag('dac_weights', run.blocks['trim_dac']['folder'])}), so the 8-bit code spans "
                  f"+/-{number(127.5 * min(lsbs) / 1000, 3)} to +/-{number(127.5 * max(lsbs) / 1000, 3)} mV at the "
                  "OTA input. The search ends with the residual within half a step, with the rounding cell "
                  "switched off after the last decision.\n")
@@ -444,6 +450,8 @@ BLOCK_LAYOUTS = [
     ("ota_core", "OTA core", "ota_dc_gain", "DC gain, ota_ac", "dB", 4),
     ("sc_network", "sampling network", "sc_gain", "closed-loop gain, sc_gain", "", 5),
     ("cmfb", "CMFB", "cmfb_phase_margin", "CM loop phase margin, cmfb_loop", "deg", 4),
+    ("trim_dac", "trim DAC", "dac_lsb", "trim step, dac_weights", "uV", 4),
+    ("bias_gen", "bias generator", "bias_gm", "input pair gm, bias_gm", "mS", 4),
 ]
 
 # Nets of one side of the network, named for both sides
@@ -476,6 +484,14 @@ def summing_node_rows(netlist):
     return rows
 
 
+def node_capacitances(netlist, cell, nodes):
+    """Total wiring capacitance of each node, in fF, from an extracted block."""
+    if not netlist.is_file():
+        raise DatasheetError(f"no extracted {cell} at {netlist}")
+    elements = model_fit.subckt_instances(netlist.read_text(), cell)
+    return [model_fit.node_capacitance(elements, node) * 1e15 for node in nodes]
+
+
 def layout_section(run):
     rows = []
     for cell, title, row, what, unit, digits in BLOCK_LAYOUTS:
@@ -489,17 +505,28 @@ def layout_section(run):
                   if numbers else "not measured")
         rows.append([title, ", ".join(status) or "not run", f"{area:.0f}" if area else "not measured",
                      f"{what}: {figure}"])
-    text = ("The OTA core, the sampling network and the CMFB are drawn in Magic from the kit's generators.\n"
-            "The core's input pair and PMOS loads are interdigitated in common centroid with dummies. Each\n"
-            "side of the network holds its Cs and Cf as two units each, AB over BA, inside a ring of dummy\n"
-            "capacitors, with the two sides mirrored and the top plates on the summing nodes. The CMFB's\n"
-            "sensing and refresh capacitors of both sides share one common-centroid array. Each block's own\n"
-            "configuration, extracted at the five corners, gives the following results.\n\n")
+    text = ("The OTA core, the sampling network, the CMFB, the trim DAC and the bias generator are drawn in\n"
+            "Magic from the kit's generators. The core's input pair and PMOS loads are interdigitated in common\n"
+            "centroid with dummies. Each side of the network holds its Cs and Cf as two units each, AB over BA,\n"
+            "inside a ring of dummy capacitors, with the two sides mirrored and the top plates on the summing\n"
+            "nodes. The CMFB's sensing and refresh capacitors of both sides share one common-centroid array.\n"
+            "The DAC holds its units, the rounding cell and the reference diode in one array whose bit\n"
+            "centroids lie at its centre, and the bias generator holds its 1:4 pair in common centroid. Each\n"
+            "block's own configuration, extracted at the five corners, gives the following results.\n\n")
     text += table(["Block", "Checks", "Area (um2)", "Row"], rows)
-    text += ("\nThe stage simulates the three blocks from Magic's extraction with the parallel fingers of each\n"
+    text += "\nEvery row of the block configurations is given in the following tables, one a block.\n\n"
+    block_rows = []
+    for cell, *_ in BLOCK_LAYOUTS:
+        block = run.blocks[cell]
+        block_rows.append(characteristics(run, block["config"], block["values"], block["report"], block["folder"]))
+    text += "\n".join(block_rows)
+    text += ("\nThe stage simulates the five blocks from Magic's extraction with the parallel fingers of each\n"
              "device merged. The wiring capacitance of the summing nodes in the extracted network, in fF, is\n"
              "given in the following table. The schematic benches had stood for it with 20 fF a node.\n\n")
     text += table(["To", "sumn", "sump", "Difference"], summing_node_rows(run.blocks["sc_network"]["netlist"]))
+    xp, xn = node_capacitances(run.blocks["trim_dac"]["netlist"], "trim_dac", ("xp", "xn"))
+    text += (f"\nThe extracted DAC puts {xp:.2f} fF of wiring on xp and {xn:.2f} fF on xn, "
+             f"{xp - xn:+.3f} fF apart (trim_dac, extracted).\n")
     return text + "".join(f"\n.. image:: {cell}_layout.png\n" for cell, *_ in BLOCK_LAYOUTS)
 
 
@@ -528,8 +555,9 @@ def datasheet(run, linearity_record, tracking_record):
         "=" * 39 + "\nswecal offset-trimmed gain-of-two stage\n" + "=" * 39 + "\n\n",
         f"Figures are taken from the sign-off run in build/signoff of {run.when:%Y-%m-%d %H:%M} UTC, "
         f"written at commit {commit()}.\nEach figure names its bench and whether it comes from the model, "
-        "from schematics, or with\nsome drawn blocks extracted. The three drawn blocks are the OTA core, the "
-        "sampling network and the\nCMFB, each extracted by Magic with the parallel fingers of a device merged. "
+        "from schematics, or with\nsome drawn blocks extracted. The five drawn blocks are the OTA core, the "
+        "sampling network, the\nCMFB, the trim DAC and the bias generator, each extracted by Magic with the "
+        "parallel fingers of a\ndevice merged. "
         "signoff labels every\nkind-models row 'schematic' in its own table, so the netlist is read here from "
         "each run folder.\n\n",
         heading("1. Description", "="), "\n",

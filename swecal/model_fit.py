@@ -324,40 +324,72 @@ class DacLayout:
     bits: dict          # bit -> (units, [(finger width, length)] of the series devices)
     rounding: list      # [(width, length)] of the series devices
     replica: dict       # "p" and "n" -> (width, length)
+    names: dict         # "reference", "replica_p", "replica_n" -> device name
 
 
-def series_stack(elements, pattern):
-    found = {}
-    for element in elements:
-        match = re.fullmatch(pattern, element.name)
-        if match and element.model in KIT_MOS:
-            found[int(match.group(1))] = element
-    return [found[index] for index in sorted(found)]
+def series_chain(transistors, node, label):
+    """Devices with gate vbp in series from node up to avdd, avdd first."""
+    chain, seen = [], set()
+    while node != "avdd":
+        steps = [element for element in transistors
+                 if element.nodes[1] == "vbp" and node in channel(element) and element.name not in seen]
+        if len(steps) != 1:
+            raise MeasureError(f"trim_dac has no unit stack for {label}" if not chain else
+                               f"{label} stack of trim_dac branches at {node}")
+        device = steps[0]
+        seen.add(device.name)
+        chain.append(device)
+        ends = channel(device)
+        node = ends[1] if ends[0] == node else ends[0]
+    return chain[::-1]
+
+
+def steered_node(transistors, gate, label):
+    """The node that the switch with this gate steers into xp."""
+    switches = [element for element in transistors if element.nodes[1] == gate and "xp" in channel(element)]
+    if len(switches) != 1:
+        raise MeasureError(f"trim_dac has no single switch into xp for {label}")
+    ends = channel(switches[0])
+    return ends[1] if ends[0] == "xp" else ends[0]
+
+
+def single(transistors, label, test):
+    found = [element for element in transistors if test(element)]
+    if len(found) != 1:
+        raise MeasureError(f"trim_dac has {len(found)} devices for {label}, one expected")
+    return found[0]
 
 
 def dac_layout(elements):
-    """Unit, rounding-cell and replica sizes of trim_dac.
+    """Unit, rounding-cell and replica sizes of trim_dac, found by their terminals.
 
-    Bit k is a series stack xu<k>_1, xu<k>_2 ... whose fingers are its
-    units, and the rounding cell is the series stack xur_1, xur_2 ...
+    Bit k is the series stack with gate vbp between avdd and the node that
+    the switch gated by b<k> steers into xp, and its fingers are its units.
+    The rounding cell is the stack behind the switch gated by roundb. Names
+    are not used, so the schematic and a merged extraction both serve.
     """
+    transistors = [element for element in elements if element.model in KIT_MOS]
     bits = {}
     for bit in range(BITS):
-        stack = series_stack(elements, rf"xu{bit}_(\d+)")
-        if not stack:
-            raise MeasureError(f"trim_dac has no unit stack for bit {bit}")
+        label = f"bit {bit}"
+        stack = series_chain(transistors, steered_node(transistors, f"b{bit}", label), label)
         fingers = {int(element.number("ng", 1)) for element in stack}
         if len(fingers) != 1:
             raise MeasureError(f"bit {bit} stacks devices with different finger counts")
         units = fingers.pop()
         bits[bit] = (units, [(element.number("w") / units, element.number("l")) for element in stack])
-    rounding = series_stack(elements, r"xur_(\d+)")
-    if not rounding:
-        raise MeasureError("trim_dac has no rounding cell")
-    replica = {side: instance(elements, f"xrep_{side}") for side in ("p", "n")}
+    rounding = series_chain(transistors, steered_node(transistors, "roundb", "the rounding cell"),
+                            "the rounding cell")
+
+    reference = single(transistors, "the reference diode",
+                       lambda element: element.nodes[1] == "vbp" and "vbp" in channel(element))
+    replica = {side: single(transistors, f"the replica input on {gate}",
+                            lambda element, gate=gate: element.nodes[1] == gate)
+               for side, gate in (("p", "vhi"), ("n", "vlo"))}
     return DacLayout(bits,
                      [(element.number("w"), element.number("l")) for element in rounding],
-                     {side: (element.number("w"), element.number("l")) for side, element in replica.items()})
+                     {side: (element.number("w"), element.number("l")) for side, element in replica.items()},
+                     {"reference": reference.name, "replica_p": replica["p"].name, "replica_n": replica["n"].name})
 
 
 def stack_error(rng, coefficients, stack, gm_id):

@@ -31,7 +31,7 @@ def devices(text):
 
 def test_fingers_merged_with_their_areas():
     text, counts = merge_fingers.merge((CASES / "merge_fingers_pair.spice").read_text())
-    assert counts == {"fingers": 4, "dropped": 2, "devices": 2}
+    assert counts == {"fingers": 4, "dropped": 2, "devices": 2, "floating": 0, "floating_ff": 0.0}
 
     found = devices(text)
     assert set(found) == {("d", "g", "s", "1u"), ("d", "g", "s", "2u")}
@@ -56,6 +56,18 @@ def test_other_length_stays_apart():
     single = devices(text)[("d", "g", "s", "2u")]
     assert float(single["w"]) == pytest.approx(5e-6)
     assert single["ng"] == "1"
+
+
+def test_floating_resistor_body_dropped():
+    text, counts = merge_fingers.merge((CASES / "merge_fingers_floating.spice").read_text())
+    assert counts["floating"] == 1
+    assert counts["floating_ff"] == pytest.approx(3.5)
+    assert "net_body" not in text
+    assert "Cw0 d s 1.5e-15" in text
+    assert "X1 d s b rppd" in text
+
+    # A tie on a net that a device reaches stays
+    assert "Rtie s 0 1e15" in text
 
 
 # ---------------------------------------------------------------------------

@@ -262,6 +262,34 @@ def test_dac_units_are_fingers_of_series_stacks():
     assert layout.replica["p"] == (pytest.approx(18e-6), pytest.approx(1.5e-6))
 
 
+def renamed_dac():
+    """trim_dac with every device renamed and the channel ends of each swapped, as a merged extraction may give it."""
+    lines = []
+    for index, line in enumerate((CIRCUIT / "trim_dac.spice").read_text().splitlines()):
+        words = line.split()
+        if words and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sg13_hv"):
+            words = [f"xm{index}", words[3], words[2], words[1]] + words[4:]
+            line = " ".join(words)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def test_dac_devices_are_found_by_terminals():
+    layout = model_fit.dac_layout(model_fit.subckt_instances(renamed_dac(), "trim_dac"))
+    assert layout.bits == dac().bits
+    assert layout.rounding == dac().rounding
+    assert layout.replica == dac().replica
+    assert dac().names == {"reference": "xref", "replica_p": "xrep_p", "replica_n": "xrep_n"}
+    assert all(name.startswith("xm") for name in layout.names.values())
+    assert len(set(layout.names.values())) == 3
+
+
+def test_dac_bit_steered_twice_into_xp_fails():
+    text = (CIRCUIT / "trim_dac.spice").read_text().replace("xsw5_n  xn     bb5", "xsw5_n  xp     b5")
+    with pytest.raises(MeasureError, match="bit 5"):
+        model_fit.dac_layout(model_fit.subckt_instances(text, "trim_dac"))
+
+
 def test_missing_dac_bit_fails():
     text = "\n".join(line for line in (CIRCUIT / "trim_dac.spice").read_text().splitlines() if not line.startswith("xu3_"))
     with pytest.raises(MeasureError, match="bit 3"):

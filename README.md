@@ -34,84 +34,89 @@ again, loaded and read back.
 
 ## 2. Results
 
-The OTA core, the sampling network and the CMFB are drawn. Each of them is
-signed off in its own configuration, extracted with capacitance only, and
-the stage simulates all three from Magic's extraction with the parallel
-fingers of each device merged ("three drawn blocks" below). The other
-blocks are simulated from their schematics with estimated wire loads
+The OTA core, the sampling network, the CMFB, the trim DAC and the bias
+generator are drawn. Each of them is signed off in its own configuration,
+extracted with capacitance only, and the stage simulates all five from
+Magic's extraction with the parallel fingers of each device merged ("five
+drawn blocks" below). The latch, the phase generator and the level
+shifters are simulated from their schematics, with estimated wire loads
 between blocks. The table gives each row of the specification with its
 latest figure and the run that made it. "CI" is the clean-clone run of
-`.ci/run` on commit 8167afc, whose sign-off reports hold the figure of
+`.ci/run` on commit 50cf123, whose sign-off reports hold the figure of
 every row at each corner and mismatch sample.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset after calibration | within 200 uV | 19.5 to 21.1 uV | stage, five corners, three drawn blocks, CI |
-| Trim code found | not 0 or 255 | 127 | stage, five corners, three drawn blocks, CI |
-| Calibration cycles after reset | at most 160 | 116 to 120 | stage, five corners, three drawn blocks, CI |
-| Settling of a 1 V step to 0.1% | at most 90 ns | 23.2 to 34.5 ns | stage, five corners, three drawn blocks, CI |
-| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99932 V | stage, typ, three drawn blocks, CI |
-| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99903 to 0.99937 V | stage, five corners, three drawn blocks, CI |
-| Supply power | at most 2 mW | 1.010 mW | stage, typ, three drawn blocks, CI |
-| Offset after calibration, mismatch | within 200 uV | -41.7 to +53.4 uV | stage, typ, 10 mismatch samples, three drawn blocks, CI |
-| Trim code found, mismatch | not 0 or 255 | 116 to 137 | stage, typ, 10 mismatch samples, three drawn blocks, CI |
-| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 1.004 mV | untrimmed, typ, 20 mismatch samples, three drawn blocks, CI |
-| OTA DC gain | at least 60 dB | 73.2 to 74.6 dB | ota_ac, five corners, extracted core and CMFB, CI (and the core's configuration) |
-| Loop phase margin, 200 fF | at least 60 deg | 82.8 to 85.1 deg | loop, five corners, extracted core and CMFB, CI |
-| CM loop phase margin, worse load | at least 45 deg | 79.8 to 81.6 deg | cmfb_loop, five corners, three drawn blocks, CI |
-| Bias start-up | at most 2000 ns | 6.5 to 15.0 ns | bias_startup, five corners, extracted core, CI |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -156 to +179 uV | drift, typ, 10 mismatch samples, three drawn blocks, CI |
-| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.00 to 2.29 V | bias_startup, five corners, extracted core, CI |
-| Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core, CI |
-| Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core, CI |
-| Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, five corners, extracted core, CI |
+| Offset after calibration | within 200 uV | 19.6 to 21.3 uV | stage, five corners, five drawn blocks, CI |
+| Trim code found | not 0 or 255 | 127 | stage, five corners, five drawn blocks, CI |
+| Calibration cycles after reset | at most 160 | 117 to 118 | stage, five corners, five drawn blocks, CI |
+| Settling of a 1 V step to 0.1% | at most 90 ns | 23.5 to 34.6 ns | stage, five corners, five drawn blocks, CI |
+| Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99933 V | stage, typ, five drawn blocks, CI |
+| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99905 to 0.99937 V | stage, five corners, five drawn blocks, CI |
+| Supply power | at most 2 mW | 0.998 mW | stage, typ, five drawn blocks, CI |
+| Offset after calibration, mismatch | within 200 uV | -40.6 to +59.7 uV | stage, typ, 10 mismatch samples, five drawn blocks, CI |
+| Trim code found, mismatch | not 0 or 255 | 107 to 149 | stage, typ, 10 mismatch samples, five drawn blocks, CI |
+| Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 1.253 mV | untrimmed, typ, 20 mismatch samples, five drawn blocks, CI |
+| OTA DC gain | at least 60 dB | 73.2 to 74.7 dB | ota_ac, five corners, extracted core, CMFB and bias, CI (and the core's configuration) |
+| Loop phase margin, 200 fF | at least 60 deg | 82.8 to 85.1 deg | loop, five corners, extracted core, CMFB and bias, CI |
+| CM loop phase margin, worse load | at least 45 deg | 79.8 to 81.6 deg | cmfb_loop, five corners, extracted core, network, CMFB and bias, CI |
+| Bias start-up | at most 2000 ns | 16.1 to 53.6 ns | bias_startup, five corners, extracted core and bias, CI |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -278 to +354 uV, missed | drift, typ, 10 mismatch samples, five drawn blocks, CI |
+| AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.05 to 2.36 V | bias_startup, five corners, extracted core and bias, CI |
+| Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core and DAC, CI (the DAC's configuration) |
+| Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core and DAC, CI (the DAC's configuration) |
+| Rounding shift | 0.4 to 0.6 LSB (own) | 0.501 LSB | dac_weights, five corners, extracted core and DAC, CI (the DAC's configuration) |
+| Input pair gm under the bias generator | 0.65 to 0.97 mS (own) | 0.707 to 0.904 mS | bias_gm, five corners, extracted bias, CI (the bias generator's configuration) |
 | level_up delay | at most 10 ns (own) | 1.12 to 2.62 ns | shifter_delay, five corners, schematic, CI |
 | Network closed-loop gain | 1.992 to 2.008 (own) | 1.9982 to 1.9987 | sc_gain, five corners, extracted network, CI (the network's configuration) |
 | CMFB phase margin | at least 45 deg (own) | 80.4 to 82.6 deg | cmfb_loop, five corners, extracted CMFB, CI (the CMFB's configuration) |
-| LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 12.8 um | layout_rules, GDS of the three drawn blocks, CI |
-| Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the three drawn blocks, CI |
-| Drawn blocks DRC and LVS | clean | 0 errors, match, in each of the three | signoff run of each block's configuration, CI |
-| Offset after calibration, 1000 draws | within 200 uV | worst 91.7 to 113.5 uV | model, five corners, fitted from the three drawn blocks, CI |
-| Model against transistors, settled output | within 2 mV | 0.19 to 0.30 mV | model, five corners, three drawn blocks, CI |
+| LU.b, N+ area within 20 um of a tie | no violation (own) | 0, worst 17.3 um | layout_rules, GDS of the five drawn blocks, CI |
+| Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the five drawn blocks, CI |
+| Drawn blocks DRC and LVS | clean | 0 errors, match, in each of the five | signoff run of each block's configuration, CI |
+| Offset after calibration, 1000 draws | within 200 uV | worst 89.2 to 137.5 uV | model, five corners, fitted from the five drawn blocks, CI |
+| Model against transistors, settled output | within 2 mV | 0.36 to 0.42 mV | model, five corners, five drawn blocks, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
 | Routing violations, setup and hold slack | 0, at least 0 ns | 0, 74.6 ns, 0.115 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
-| Offset after a background search | within 200 uV (own) | 20.1 to 22.1 uV | background, five corners, three drawn blocks, CI |
-| Settled output after a background search | 0.99 to 1.01 V (own) | 0.99903 to 0.99937 V | background, five corners, three drawn blocks, CI |
-| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 91.9 to 126.9 uV | model, five corners, fitted from the three drawn blocks, CI |
+| Offset after a background search | within 200 uV (own) | 20.2 to 22.3 uV | background, five corners, five drawn blocks, CI |
+| Settled output after a background search | 0.99 to 1.01 V (own) | 0.99905 to 0.99938 V | background, five corners, five drawn blocks, CI |
+| Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 90.5 to 137.5 uV | model, five corners, fitted from the five drawn blocks, CI |
 | Worst offset over a 27 to 125 C ramp, code held | (record) | 247.5 uV | tracking, typ, 1000 draws, model of the extracted core, make tracking |
 | Worst offset over a 27 to 125 C ramp, background on | (record) | 134.4 uV | tracking, typ, 1000 draws, model of the extracted core, make tracking |
 
 Rows marked (own) are the project's rows on blocks, layout and the modes
 after start-up. The block rows of the stage configuration are printed and
 gate nothing. The two layout rows and the three rows of the modes gate the
-stage configuration, and the network's gain and the CMFB's phase margin
-gate the configurations of those blocks. The linearity and tracking
-records were made with the core alone drawn, extracted finger by finger,
-and were not run again.
+stage configuration, and the rows of the network, the CMFB, the DAC's trim
+step and the bias generator's gm gate the configurations of those blocks.
 
-Against the last CI run with the core alone drawn and extracted finger by
-finger (d3fd508), the offset after calibration at the five corners moved
-from 20.3 to 22.5 uV to 19.5 to 21.1 uV, the settled output from 0.99904 to
-0.99939 V to 0.99903 to 0.99937 V, and the untrimmed sigma from 0.834 to
-1.004 mV. The sigma moved with the merged fingers, which draw one set of
-mismatch values a device where the fingers drew one each, and not with the
-drawn network and CMFB (design notes, sections 3.10 and 9.7).
+Against the CI run with three drawn blocks (8167afc), the offset after
+calibration at the five corners moved from 19.5 to 21.1 uV to 19.6 to
+21.3 uV, the settling from 23.2 to 34.5 ns to 23.5 to 34.6 ns, the trim step
+stayed at 69.9 to 70.8 uV, and the supply power fell from 1.010 to
+0.998 mW, because the extracted resistors of the bias generator lie about
+1% above their schematic values. The mismatch figures moved because the
+same seeds now give other dies: the untrimmed sigma went from 1.004 to
+1.253 mV, within the spread of 20 samples and near the model's 1.20 mV, and
+the held-code drift of the ten samples went from -156 to +179 uV to -278 to
++354 uV, which misses the stretch row and stands on signoff/pending (design
+notes, section 10.10).
 
-The power-up and crossing records are kept in the design notes, section 6.
-They were made with the logic before the modes after start-up, which those
-benches now hold with its mode inputs tied low, and were not run again.
-Both power-up cases end with done high and the offset within 200 uV at typ,
-slow_cold and fast_hot (powerup, extracted core), and every block row and
-every stage row is met at the crossings (make crossings, extracted core).
+The power-up record was made again with the current logic and the five
+drawn blocks, and both cases end with done high and the offset within
+200 uV at typ, slow_cold and fast_hot (powerup, design notes, section 6.2).
+Three records are from earlier designs and were not run again: the
+crossings (make crossings) with the logic before the modes after start-up
+and the core alone drawn, and the linearity and tracking records with the
+core alone drawn and extracted finger by finger.
 
 The datasheet, doc/datasheet.rst, gives every row with its figure, the
 offsets before and after trim, the linearity, the noise estimates and the
 start-up rule, and `make datasheet` writes it from the last sign-off run.
-The stage bench run time (section 7) is missed and stands on
-signoff/pending.
+The stage bench run time and the CI time (section 7) are missed and stand
+on signoff/pending.
 
-The three drawn blocks are shown below (`make layout-png`). The core holds
+The five drawn blocks are shown below (`make layout-png`). The core holds
 its input pair and PMOS loads in common centroid between dummies. Each side
 of the network holds Cs and Cf as two units each, AB over BA inside a ring
 of dummy capacitors, with the sides mirrored about the centre line and the
@@ -119,12 +124,23 @@ top plates on the summing nodes. The CMFB holds the sensing and refresh
 capacitors of both sides in one common-centroid array with a dummy ring.
 Magic's extraction puts 23.95 fF of wiring on each summing node, 14.08 fF
 of it to avss and 4.6 fF to each bottom plate of the side, with the two
-sides equal to the printed precision (signoff extract of the network). The
-block benches had stood for this wiring with 20 fF a node.
+sides equal to the printed precision (signoff extract of the network).
+
+The DAC holds its 255 units, the rounding cell and the reference diode in
+one array of 37 rows, in which the centroid of every bit but the single
+unit of bit 0 lies at the array centre, with dummy units at the row ends
+and dummy rows outside. The series nodes of each bit are strapped, so its
+1,516 fingers merge into the schematic's 64 MOS. Its steering switches are
+mirrored, and the extraction puts 5.45 fF on each of xp and xn, equal to
+below 0.001 fF. It measures 472.0 by 259.7 um. The bias generator holds
+its 1:4 pair as B B A B B between dummies and every resistor as unit
+strips between dummy strips, in 114.0 by 75.9 um.
 
 ![OTA core](doc/ota_core_layout.png)
 ![Sampling network](doc/sc_network_layout.png)
 ![CMFB](doc/cmfb_layout.png)
+![Trim DAC](doc/trim_dac_layout.png)
+![Bias generator](doc/bias_gen_layout.png)
 
 ## 3. Operation
 
@@ -197,9 +213,9 @@ The ports of the analog top level are listed in the following table.
 | model/ | real-number SystemVerilog model of the stage and its harness for the mismatch draws |
 | flow/ | script, settings and constraints of the OpenROAD flow of swecal_ctrl |
 | bench/ | ngspice benches, the stimulus generator, the drift, model, linearity and tracking commands and the records outside CI |
-| layout/ | Magic scripts of the drawn OTA core, sampling network and CMFB, the finger merge of their extraction and the plot script |
+| layout/ | Magic scripts of the five drawn blocks, the EXTBlock step of their GDS, the finger merge of their extraction and the plot script |
 | swecal/ | measurements, noise estimates, the model fit and draws, the datasheet and its plots, and the own layout rule script |
-| signoff/ | sign-off configurations of the stage and the three drawn blocks, their corners, locked limits and the pending list |
+| signoff/ | sign-off configurations of the stage and the five drawn blocks, their corners, locked limits and the pending list |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | datasheet and its plots, linearity record, design review table and design notes |
 
@@ -223,14 +239,24 @@ any unknown output after reset. The OpenROAD flow of
 the logic is the stock ORFS flow under $FLOW_HOME, run by flow/flow.py.
 
 Each drawn block has a configuration of its own (signoff/ota_core.toml,
-sc_network.toml and cmfb.toml), which holds zero DRC errors, an LVS match
-and the block's row on its extraction at the five corners. The decks of
-these configurations take the other blocks from their schematics. Planted
-faults in tests/faults/ must each fail a check that passes without them:
-three in circuits, two in the logic, and two in the layout scripts (a drain
-strip of the core's input pair on the wrong bus, and a sign slip that
+sc_network.toml, cmfb.toml, trim_dac.toml and bias_gen.toml), which holds
+zero DRC errors, an LVS match and the block's row on its extraction at the
+five corners. The decks of these configurations take the blocks that are
+not drawn from their schematics. The DAC's configuration signs off on its
+merged extraction, holds the extracted core through which its weights are
+read, and runs dac_weights, which the stage configuration no longer runs.
+The bias generator's row is the input pair's gm under the drawn generator
+(bias_gm), because the locked start-up row stays in the stage
+configuration.
+
+Planted faults in tests/faults/ must each fail a check that passes without
+them: three in circuits, two in the logic, and three in the layout scripts
+(a drain strip of the core's input pair on the wrong bus, a sign slip that
 carries one summing-node channel of the network over the centre line onto
-the other, which LVS must catch).
+the other, and the DAC's rounding switches drawn with each other's gate,
+which LVS must catch). The circuit faults on the bias generator and the
+DAC are slips carried into the drawing, so each patches the schematic and
+the layout script alike and rebuilds the merged extraction.
 
 ## 6. Running
 
@@ -249,14 +275,16 @@ the residual offset, the trim code and the settled output. `make corners`
 and `make mc SEED=7` repeat the stage bench at the other corners and over
 mismatch, and `make signoff` runs the stage's sign-off. CI runs `.ci/run`.
 
-The OTA core, the sampling network and the CMFB are drawn by `make gds`
-into build/layout/ota_core.gds, sc_network.gds and cmfb.gds. `make merged`
-extracts each of them with its own configuration and merges the parallel
-fingers of each device into build/merged, which the stage configuration
-simulates. `make layout` runs each block's own sign-off (DRC, LVS and its
-row on the extracted block at the five corners: the OTA gain, the
-network's closed-loop gain and the CMFB's phase margin), and
-`make layout-png` redraws the three plots doc/*_layout.png, which needs
+The five drawn blocks are drawn by `make gds` into build/layout/, one GDS a
+block, and layout/extblock.py adds the EXTBlock layer over every rppd body,
+which Magic leaves out. `make merged` extracts each block with its own
+configuration and merges the parallel fingers of each device into
+build/merged, which the stage configuration simulates. It also drops the
+nets of the resistor bodies, which no terminal reaches. `make layout` runs
+each block's own sign-off (DRC, LVS and its row on the extracted block at
+the five corners: the OTA gain, the network's closed-loop gain, the CMFB's
+phase margin, the trim step and the input pair's gm), and
+`make layout-png` redraws the plots doc/*_layout.png, which needs
 matplotlib.
 
 `make model` runs the model bench at the five corners. At each corner it
@@ -286,13 +314,16 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
-`make typ` took 3.5 minutes on one thread on the design machine (stage,
-typ, three drawn blocks, nothing else running), against a target of 3
-minutes, which is still open. It took 4.2 minutes with the core alone
-drawn and extracted finger by finger. CI (`.ci/run` on a clean clone with
-an empty HOME) took 26.9 minutes on the 8 cores of the design machine on
-commit 8167afc, against a target of 30 minutes. The solver settings and
-records behind these times are in the design notes, sections 3.8 to 3.10.
+`make typ` took 3.5 to 4.4 minutes on one thread on the design machine
+(stage, typ, five drawn blocks, nothing else running, 212 s at the start
+of one day and 255 to 265 s at its end), against a target of 3 minutes,
+which is still open. CI (`.ci/run` on a clean clone with an empty HOME)
+took 38.9 minutes and 237.7 CPU minutes on the 8 cores of the design
+machine on commit 50cf123, against 30 minutes and 190 CPU minutes, which
+are missed and stand on signoff/pending. The same run with three drawn
+blocks had taken 26.9 minutes and 182.2 CPU minutes. The solver settings
+and records behind these times are in the design notes, sections 3.8 to
+3.10 and 10.8 to 10.13.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
