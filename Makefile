@@ -88,9 +88,16 @@ cosim: $(COSIM)
 
 harness: $(HARNESS)
 
+# The harness of the model bench is compiled by Verilator, which ran a
+# search over 250 draws in 1.0 s against 24 s in Icarus with the same output
+# to the last digit (design notes, section 10.15). Two warnings are left
+# out: the widths of the $time arithmetic and of the code read into an
+# int, and delays that are computed at run time from parameters.
 $(HARNESS): $(MODEL) $(PHASES) model/swecal_model_tb.sv $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	verilator --binary --timing -O3 -j 2 -Wno-WIDTHEXPAND -Wno-ZERODLY \
+	    --Mdir build/model/obj --top-module swecal_model_tb -o swecal_model_tb $^
+	cp build/model/obj/swecal_model_tb $@
 
 $(COSIM): rtl/swecal_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)

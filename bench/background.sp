@@ -7,8 +7,8 @@ swecal background: warm start, one background search and the conversions after i
 .include $ROOT/bench/background_stimulus.inc
 .include $ROOT/bench/stage_dut.inc
 
-* Solver settings of the stage bench (design notes, section 3.8)
-.option method=trap reltol=1e-4 chgtol=1e-13 klu
+* Solver settings of the stage bench (design notes, sections 3.8 and 10.14)
+.option method=trap reltol=3e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies

@@ -3,7 +3,9 @@ Bias start-up after power-down release and after a supply ramp
 * bias_startup.sp  Tail current start-up time and ready flag order
 * ---------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-4 klu
 
 * ---------------------------------------------------------------------------
 * Bias generator with its loads

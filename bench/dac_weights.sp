@@ -5,7 +5,9 @@ Trim DAC bit weights and rounding shift, input-referred through the OTA
 
 .include $ROOT/circuit/bias_gen.spice
 
-.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-6 vntol=1e-9 abstol=1e-14 klu
 .param code=0 rnd=0
 .func bit(c, k) {floor(c/2**k) - 2*floor(c/2**(k+1))}
 

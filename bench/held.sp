@@ -10,8 +10,9 @@ swecal held: two conversions at a held trim code, -vin then +vin
 
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models hold the step short at every phase edge.
-* Trapezoidal integration, as in the stage bench (design notes, section 3.8).
-.option method=trap reltol=1e-4 chgtol=1e-13 klu
+* Trapezoidal integration and reltol=3e-4, as in the stage bench (design
+* notes, sections 3.8 and 10.14).
+.option method=trap reltol=3e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies and reference

@@ -3,7 +3,9 @@ Latch decisions for 1 mV inputs at the middle and the ends of the output range
 * latch_check.sp  StrongARM latch decisions and decision delay
 * ---------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-4 klu
 
 * supplies
 vavdd   avdd    0       {vdd}

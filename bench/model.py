@@ -27,11 +27,14 @@ CURVE_SPAN   = 1.2
 HARNESS      = ROOT / "build" / "model" / "swecal_model_tb"
 KIT_MODELS   = "ihp-sg13g2/libs.tech/ngspice/models"
 
-# The block runs and the search chunks go in parallel, because a planted
-# fault reruns this bench at every corner with two jobs, where one run after
-# another set the length of CI
-BLOCK_JOBS   = 4
-SEARCH_JOBS  = 4
+# The block runs go two at a time, because a planted fault reruns this bench
+# at every corner with two jobs, where one run after another set the length
+# of CI. The held whole-circuit run takes as long as the five block runs
+# one after another, so a third job would shorten nothing, and would only
+# crowd the cores that signoff hands out. The search takes a few seconds in
+# the Verilator harness and runs as one job.
+BLOCK_JOBS   = 2
+SEARCH_JOBS  = 1
 
 # Background searches a draw with idle held high. A draw near a code
 # threshold moves between two codes from one search to the next, and a far
@@ -39,9 +42,9 @@ SEARCH_JOBS  = 4
 # with the count and then levels off. In trials of 64 searches on 1000 draws
 # (model, typ and fast_hot fits), the worst came in the 3rd search at typ
 # and in the 21st at fast_hot, and far results came about once in 1,000 to
-# 5,000 searches. Each search costs about 5 ms of harness time, and CI runs
-# this bench ten times, so the count is held to 8, which keeps the bench
-# within a minute of its length without background searches.
+# 5,000 searches. Each search cost about 5 ms of harness time in Icarus,
+# and CI runs this bench ten times, so the count was held to 8, which kept
+# the bench within a minute of its length without background searches.
 SEARCHES     = 8
 
 # Design values, as no block bench here fits them. bias_ok rises at 2.00 to
@@ -257,7 +260,7 @@ def capacitors(header, netlist_text, beta):
 def harness(directory, name, arguments):
     if not HARNESS.is_file():
         raise MeasureError(f"{HARNESS} is missing, build it with make harness")
-    result = subprocess.run(["vvp", "-n", str(HARNESS)] + arguments, cwd=directory,
+    result = subprocess.run([str(HARNESS)] + arguments, cwd=directory,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (directory / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", result.stdout):

@@ -14,7 +14,15 @@ EDGE       = 1e-9
 CLOCK      = 100e-9
 CLOCK_SKEW = 50e-9
 
-# Stimulus per bench: reset release, first conversion, input steps, short-step windows
+# Stimulus per bench: reset release, first conversion, input steps, short-step windows.
+# Every corner of the grid source is a breakpoint, after which ngspice takes
+# a tenth of the spacing as its first step, so the 2 ns start-up grid costs
+# some five time points each 2 ns, a third of a stage run's points. A 10 ns
+# grid took a tenth off the run time, and stopped the solver in two of ten
+# mismatch samples at typ, so the grid stays at 2 ns (design notes,
+# section 10.14).
+START_GRID = [(0.5e-6, 2.0e-6, 2e-9)]
+
 SCHEDULES = {
     # done rose at 12.05 to 12.45 us in every stage run at the corners and
     # samples, so the zero-input conversions at 13.4 and 13.6 us come 0.95 us
@@ -25,7 +33,7 @@ SCHEDULES = {
         "periods": 5,
         "stretch": 1.0e-6,
         "inputs": [(13.65e-6, -0.5), (13.85e-6, 0.5)],
-        "startup_grids": [(0.5e-6, 2.0e-6, 2e-9)],
+        "startup_grids": START_GRID,
         "settle_grid": (100e-9, 0.5e-9),
     },
     # After the warm start done rose at 4.05 to 4.45 us at the corners, so
@@ -43,7 +51,7 @@ SCHEDULES = {
         "inputs": [(13.65e-6, -0.5), (13.85e-6, 0.5)],
         "logic_inputs": {"code_load": [(2.0e-6, 1), (2.1e-6, 0)],
                          "idle": [(5.2e-6, 1), (13.4e-6, 0)]},
-        "startup_grids": [(0.5e-6, 2.0e-6, 2e-9)],
+        "startup_grids": START_GRID,
         "settle_grid": (100e-9, 0.5e-9),
     },
     "untrimmed": {

@@ -10,7 +10,9 @@ sc_gain: settled closed-loop gain of the sampling network with the OTA
 
 .param vcm_level = 1.65
 .param vin_diff  = 0.25
-.option method=gear reltol=1e-4
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-4 klu
 
 * ---------------------------------------------------------------------------
 * Supply ramp and references

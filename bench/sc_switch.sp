@@ -5,7 +5,9 @@ sc_switch: phase gates, switch resistance, stage sign and CMFB start-up
 
 .param vcm_level = 1.65
 .param vin_diff  = 0.4
-.option method=gear reltol=1e-4
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-4 klu
 
 * ---------------------------------------------------------------------------
 * Supply ramp and references

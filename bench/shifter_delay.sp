@@ -3,7 +3,9 @@ Level shifter up, delay and swing into the latch strobe load
 * shifter_delay.sp  level_up delay and output swing
 * ---------------------------------------------------------------------------
 
-.option method=gear reltol=1e-4
+* The KLU solver took about a fifth off the run time with the same figures
+* (design notes, section 10.16).
+.option method=gear reltol=1e-4 klu
 
 * supplies
 vavdd   avdd    0       {vdd}

@@ -10,12 +10,14 @@ swecal stage: calibration, zero-input conversions and a 1 V step
 
 * The charge tolerance is raised tenfold, because the many small internal
 * nodes of the kit's MOS models held the step near 0.3 ns at every phase
-* edge. reltol stays at 1e-4, since 1e-3 stopped the solver at fast_cold
-* and turned the first decision of the search at slow_cold. Trapezoidal
-* integration in place of gear took about a tenth off the run time with the
-* same codes (design notes, section 3.8). The KLU solver took a sixth off
+* edge. reltol=1e-3 stopped the solver at fast_cold and turned the first
+* decision of the search at slow_cold; 3e-4 took a fifth off the run time
+* with the same codes at typ, slow_cold and the ten samples, and offsets
+* within 1.7 uV of those with 1e-4 (design notes, section 10.14).
+* Trapezoidal integration in place of gear took about a tenth off the run
+* time with the same codes (section 3.8). The KLU solver took a sixth off
 * again with the same figures (section 10.8).
-.option method=trap reltol=1e-4 chgtol=1e-13 klu
+.option method=trap reltol=3e-4 chgtol=1e-13 klu
 
 * ---------------------------------------------------------------------------
 * Supplies

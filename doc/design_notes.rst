@@ -1594,3 +1594,125 @@ noise runs (section 10.9), while the drawn DAC cost about 7% (section
 10.2). The next cuts are the length of the drift and untrimmed records
 and the model's share of the planted DAC fault, which reruns the model
 bench at every corner.
+
+The commits 5eb448b, c7c48b9 and 50cf123 named in this section were made
+in a session whose work did not land. Their tree, with the documentation
+written from the run of 50cf123, was committed again as db68f70, and the
+runs are cited by the names under which they were made.
+
+10.14 Newton tolerance of the whole-circuit benches
+---------------------------------------------------
+
+ngspice's count (rusage) of the stage run at typ with the five drawn blocks
+was 62,217 Newton iterations over 16,772 time points, of which 2,332 were
+rejected, in 229 s on one thread alone on the machine, 83% of it in the
+device load. The time points were counted over the record: a clock period
+in the search took 146, of which nine in ten came in five clusters at the
+edges of the phases and of the clock, and the 2 ns start-up grid of 0.5 to
+2.0 us took a third of all points, because after every breakpoint ngspice
+takes a tenth of the spacing to the next one as its first step.
+
+Three attempts were measured on the same deck (stage, typ, five drawn
+blocks, one thread each):
+
+1. reltol=3e-4 with trapezoidal integration, KLU and chgtol=1e-13, as
+   before: 184 s against 229 s, 45,280 iterations over 11,803 accepted
+   points with 963 rejected. Offset 20.21 against 20.01 uV, code 127,
+   settled output 0.999326 against 0.999327 V. The search began one clock
+   cycle earlier, because bias_ok crossed the logic threshold on another
+   time point, which moved cal_cycles from 118 to 117 and the power from
+   0.998 to 1.001 mW.
+2. The start-up grid at 10 ns in place of 2 ns, with reltol=3e-4: 163 s.
+   At typ and over the ten samples it stopped the solver with "timestep
+   too small" in sample 8 at 0.70 us, the failure that the grid was made
+   for (section 3.3), and in sample 1 at 8.15 us. The grid stays at 2 ns.
+3. KLU in a run that had used the default solver was taken in section
+   10.8 already.
+
+reltol=3e-4 was then run on every whole-circuit deck at the corners that
+the earlier attempts had found fragile (signoff sim with the new decks,
+three or four runs side by side, so their times are not comparable with
+the alone times above):
+
+================================  ===========================  ============================
+Run                               reltol=1e-4 (before)         reltol=3e-4
+================================  ===========================  ============================
+stage, typ and ten samples        codes 107 to 149, offsets    the same codes in every run,
+                                  -40.62 to +59.73 uV          offsets -40.35 to +60.13 uV,
+                                                               each within 1.7 uV
+stage, slow_cold                  code 127, 19.6 to 21.3 uV    code 127, 19.84 uV, settling
+                                  over the corners (CI)        34.64 ns, 0.99938 V
+stage, slow_hot, fast_cold,       code 127 (CI)                code 127, 21.05, 21.19 and
+fast_hot                                                       21.10 uV
+background, five corners          20.24 to 22.25 uV, code 127  20.44 to 22.06 uV, code 127
+                                  kept (section 10.11)         kept, settled 0.99905 to
+                                                               0.99938 V
+untrimmed, typ, 20 samples        sigma 1.253 mV (CI)          sigma 1.2527 mV
+model, typ (held run)             settled 0.99920 V            0.99919 V, the same model
+                                                               figures
+================================  ===========================  ============================
+
+No run stopped, every trim code stayed, and no figure moved by more than
+1.7 uV of offset or 10 uV of settled output. A decision that turns on a
+residual of a few tens of microvolts at the stage input is integrated for
+eight cycles before the latch, so the Newton tolerance of 0.5 mV at 1.65 V
+on a single node leaves it unchanged where 1e-3 did not. The whole-circuit
+decks (stage, background, untrimmed, held, and the drift decks built from
+the stage and untrimmed benches) now use reltol=3e-4. The power-up bench of
+make powerup keeps its own settings.
+
+10.15 Model harness in Verilator
+--------------------------------
+
+The model bench runs the harness of the stage model and trim logic over
+1000 draws with eight background searches each, and at typ this took
+82 CPU seconds of the bench's 181, in four Icarus jobs of 20 s each. The
+harness now builds with Verilator (make harness). Verilator's $sscanf
+returns -1, where Icarus returns the count of conversions, when a line ends
+before its format, so the harness's readers of parameters, draws and
+inputs now split each line into words by hand and read each word alone;
+the checks on the count of words and on each number are those of before.
+Icarus read the new harness to the same output as the old one, and the
+Verilator build gave the search over a quarter of the draws in 1.0 s
+against 24 s in Icarus, with its draw table and its background steps the
+same to the last digit, as was the held output (model, typ parameters,
+both harnesses on the same files). The model bench at typ took 116 CPU
+seconds against 181, with the same figures but the held run's settled
+output, which moved by 10 uV with its Newton tolerance (section 10.14;
+model, typ, signoff sim). The Verilator build takes about 47 CPU seconds
+once in CI. The logic bench and the reset test stay in Icarus, which the
+specification names for the reset test.
+
+10.16 Block benches and the lanes of CI
+---------------------------------------
+
+The block benches with transient or many operating points now use the KLU
+solver, as the whole-circuit benches do. On sc_gain at typ, KLU took the
+run from 97 to 78 s with the same gain, and trapezoidal integration took
+another tenth off, and was not taken. The figures with and without KLU
+(typ, signoff sim and the same decks without KLU, side by side):
+
+=============  ====================================  ====================================
+Bench          KLU                                   default solver
+=============  ====================================  ====================================
+sc_gain        gain 1.99859, CM error 5.534 mV       gain 1.99859, CM error 5.554 mV
+sc_switch      every figure the same, CM error       CM error 8.74544 mV
+               8.74555 mV
+bias_startup   25.714 ns, 2.17135 V                  25.781 ns, 2.17139 V
+latch_check    0 wrong decisions, 2.55393 ns         the same
+shifter_delay  1.63761 ns                            the same
+dac_weights    70.25 uV, DNL -0.00208881 LSB         the same
+=============  ====================================  ====================================
+
+The configurations of the drawn blocks took 14.5 s (ota_core), 9.2 s
+(cmfb), 187 s (sc_network), 10.5 s (bias_gen) and 135 s (trim_dac) of wall
+time, one after another with runs of other benches beside them, and 10.7
+CPU minutes went to the network's sc_gain at five corners. In CI they ran
+one after another after the stage configuration. .ci/run now runs the
+stage configuration on all cores but one, and the block configurations one
+after another on the last core beside it, and prints each configuration's
+output whole when both lanes have ended.
+
+The model bench ran its block runs in four jobs, which signoff counted as
+one core, and the held whole-circuit run took about as long as the other
+five block runs one after another. It now runs them in two jobs.

@@ -129,14 +129,58 @@ module swecal_model_tb;
         return 1'b0;
     endfunction
 
+    // Lines are split into words by hand and each word is read alone,
+    // because $sscanf returns -1 in Verilator, where Icarus returns the
+    // count, when a line ends before the format does
+    function automatic bit is_space(input byte character);
+        return character == " " || character == "\t" || character == "\n" || character == 8'd13;
+    endfunction
+
+    // Word number wanted of the line, counted from 0, or "" past the last
+    function automatic string word_of(input string line, input int wanted);
+        int start;
+        int found;
+        start = -1;
+        found = 0;
+        for (int index = 0; index <= line.len(); index++) begin
+            if (index == line.len() || is_space(line[index])) begin
+                if (start >= 0) begin
+                    if (found == wanted) return line.substr(start, index - 1);
+                    found++;
+                end
+                start = -1;
+            end else if (start < 0) begin
+                start = index;
+            end
+        end
+        return "";
+    endfunction
+
+    function automatic int word_count(input string line);
+        int count;
+        count = 0;
+        while (word_of(line, count) != "") count++;
+        return count;
+    endfunction
+
     function automatic bit is_blank(input string line);
-        string word;
-        return $sscanf(line, "%s", word) != 1;
+        return word_count(line) == 0;
+    endfunction
+
+    // A number is a word of digits, signs, points and exponents that reads
+    // as one real
+    function automatic bit is_number_word(input string word);
+        if (word.len() == 0) return 1'b0;
+        for (int index = 0; index < word.len(); index++)
+            if (!((word[index] >= "0" && word[index] <= "9") || word[index] == "+" || word[index] == "-"
+                  || word[index] == "." || word[index] == "e" || word[index] == "E"))
+                return 1'b0;
+        return 1'b1;
     endfunction
 
     task automatic read_number(input string word, output real value, output bit ok);
-        string rest;
-        ok = ($sscanf(word, "%f%s", value, rest) == 1);
+        value = 0.0;
+        ok = is_number_word(word) && ($sscanf(word, "%f", value) == 1);
     endtask
 
     // Parameters in file order, with their values at the far end of a ramp,
@@ -168,7 +212,6 @@ module swecal_model_tb;
         string name;
         string first;
         string second;
-        string extra;
         real   value;
         real   ve;
         bit    first_ok;
@@ -186,7 +229,10 @@ module swecal_model_tb;
         while ($fgets(line, file) > 0) begin
             line_number++;
             if (is_blank(line) || is_comment(line)) continue;
-            count = $sscanf(line, "%s %s %s %s", name, first, second, extra);
+            count  = word_count(line);
+            name   = word_of(line, 0);
+            first  = word_of(line, 1);
+            second = word_of(line, 2);
             read_number(first, value, first_ok);
             read_number(second, ve, second_ok);
             if (name == "curve") begin
@@ -284,10 +330,11 @@ module swecal_model_tb;
     task automatic read_draws(input string path, input bit far_end);
         int    file;
         int    line_number;
-        int    count;
         int    index;
         string line;
-        string extra;
+        bit    ok;
+        bit    good;
+        real   number;
         real   column [DRAW_VALUES];
 
         file = $fopen(path, "r");
@@ -300,10 +347,14 @@ module swecal_model_tb;
         while ($fgets(line, file) > 0) begin
             line_number++;
             if (is_blank(line) || is_comment(line)) continue;
-            count = $sscanf(line, "%d %f %f %f %f %f %f %f %f %f %f %f %f %s", index,
-                            column[0], column[1], column[2], column[3], column[4], column[5],
-                            column[6], column[7], column[8], column[9], column[10], column[11], extra);
-            if (count != DRAW_VALUES + 1)
+            ok = word_count(line) == DRAW_VALUES + 1 && is_number_word(word_of(line, 0))
+                 && $sscanf(word_of(line, 0), "%d", index) == 1;
+            for (int place = 0; place < DRAW_VALUES; place++) begin
+                read_number(word_of(line, place + 1), number, good);
+                column[place] = number;
+                ok = ok && good;
+            end
+            if (!ok)
                 fail($sformatf("%s line %0d: expected 13 numbers", path, line_number));
             if (far_end) begin
                 far_index.push_back(index);
@@ -348,9 +399,6 @@ module swecal_model_tb;
         int    file;
         int    line_number;
         string line;
-        int    count;
-        string word;
-        string extra;
         real   value;
         bit    ok;
 
@@ -360,9 +408,9 @@ module swecal_model_tb;
         while ($fgets(line, file) > 0) begin
             line_number++;
             if (is_blank(line) || is_comment(line)) continue;
-            count = $sscanf(line, "%s %s", word, extra);
-            read_number(word, value, ok);
-            if (count != 1 || !ok)
+            ok = word_count(line) == 1;
+            if (ok) read_number(word_of(line, 0), value, ok);
+            if (!ok)
                 fail($sformatf("%s line %0d: expected one input voltage", path, line_number));
             input_value.push_back(value);
         end

@@ -261,8 +261,8 @@ the layout script alike and rebuilds the merged extraction.
 ## 6. Running
 
 The kit must be under $PDK_ROOT and the OpenROAD flow under $FLOW_HOME,
-with ngspice, Icarus Verilog, Magic, OpenROAD, Yosys and `signoff` on the
-path, and the klayout Python module importable from python3. On a fresh machine the following two commands set up and run the
+with ngspice, Icarus Verilog, Verilator, Magic, OpenROAD, Yosys and
+`signoff` on the path, and the klayout Python module importable from python3. On a fresh machine the following two commands set up and run the
 whole circuit at typical and then the tests.
 
 ```
