@@ -27,13 +27,13 @@ CURVE_SPAN   = 1.2
 HARNESS      = ROOT / "build" / "model" / "swecal_model_tb"
 KIT_MODELS   = "ihp-sg13g2/libs.tech/ngspice/models"
 
-# The block runs go two at a time, because a planted fault reruns this bench
-# at every corner with two jobs, where one run after another set the length
-# of CI. The held whole-circuit run takes as long as the five block runs
-# one after another, so a third job would shorten nothing, and would only
-# crowd the cores that signoff hands out. The search takes a few seconds in
-# the Verilator harness and runs as one job.
-BLOCK_JOBS   = 2
+# The block runs go three at a time, because a planted fault reruns this
+# bench at every corner with two jobs, where one run after another set the
+# length of CI. The held whole-circuit run and the noise run, whose
+# operating points take gmin stepping and some 100 s at slow_cold, start
+# first, and the four short block runs share the third job. The search takes
+# a few seconds in the Verilator harness and runs as one job.
+BLOCK_JOBS   = 3
 SEARCH_JOBS  = 1
 
 # Background searches a draw with idle held high. A draw near a code
@@ -346,11 +346,11 @@ def fit(circuit, held_level=None):
 
     with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
         held = pool.submit(held_transistor, *arguments, held_level) if held_level is not None else None
+        estimates = pool.submit(fit_noise, *arguments)
         ota = pool.submit(fit_ota, *arguments, devices)
         loop = pool.submit(fit_loop, *arguments)
         dac = pool.submit(fit_dac, *arguments, circuit.dac)
         transfer = pool.submit(fit_transfer, *arguments)
-        estimates = pool.submit(fit_noise, *arguments)
         a0, i_tail, point = ota.result()
         loop_gain, ugf_loop = loop.result()
         trim = dac.result()

@@ -10,9 +10,10 @@ sc_gain: settled closed-loop gain of the sampling network with the OTA
 
 .param vcm_level = 1.65
 .param vin_diff  = 0.25
-* The KLU solver took about a fifth off the run time with the same figures
-* (design notes, section 10.16).
-.option method=gear reltol=1e-4 klu
+* Not the KLU solver: with it the operating point at slow_cold failed its
+* gmin and source stepping and fell back to a transient (design notes,
+* section 10.16).
+.option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------------------
 * Supply ramp and references

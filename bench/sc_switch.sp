@@ -5,9 +5,10 @@ sc_switch: phase gates, switch resistance, stage sign and CMFB start-up
 
 .param vcm_level = 1.65
 .param vin_diff  = 0.4
-* The KLU solver took about a fifth off the run time with the same figures
-* (design notes, section 10.16).
-.option method=gear reltol=1e-4 klu
+* Not the KLU solver: with it the operating point at slow_cold failed its
+* gmin and source stepping and fell back to a transient (design notes,
+* section 10.16).
+.option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------------------
 * Supply ramp and references

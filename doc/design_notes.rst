@@ -1686,11 +1686,12 @@ specification names for the reset test.
 10.16 Block benches and the lanes of CI
 ---------------------------------------
 
-The block benches with transient or many operating points now use the KLU
-solver, as the whole-circuit benches do. On sc_gain at typ, KLU took the
-run from 97 to 78 s with the same gain, and trapezoidal integration took
-another tenth off, and was not taken. The figures with and without KLU
-(typ, signoff sim and the same decks without KLU, side by side):
+The block benches with transient runs or many operating points were run
+with the KLU solver, as the whole-circuit benches are. On sc_gain at typ,
+KLU took the run from 97 to 78 s with the same gain, and trapezoidal
+integration took another tenth off, and was not taken. The figures with
+and without KLU (typ, signoff sim and the same decks without KLU, side by
+side):
 
 =============  ====================================  ====================================
 Bench          KLU                                   default solver
@@ -1704,6 +1705,15 @@ shifter_delay  1.63761 ns                            the same
 dac_weights    70.25 uV, DNL -0.00208881 LSB         the same
 =============  ====================================  ====================================
 
+In the clean-clone CI run of 32e6cff the operating points of sc_gain and
+sc_switch at slow_cold failed their gmin and source stepping with KLU and
+fell back to a transient, which signoff noted as a node that may float or
+be unsettled. Without KLU both converged by gmin stepping, with the same
+gain to 1e-6 (sc_gain and sc_switch, slow_cold, the CI's decks without
+KLU). Those two benches keep the default solver; bias_startup,
+latch_check, shifter_delay and dac_weights, whose operating points
+converged at every corner in that run, keep KLU.
+
 The configurations of the drawn blocks took 14.5 s (ota_core), 9.2 s
 (cmfb), 187 s (sc_network), 10.5 s (bias_gen) and 135 s (trim_dac) of wall
 time, one after another with runs of other benches beside them, and 10.7
@@ -1714,5 +1724,11 @@ after another on the last core beside it, and prints each configuration's
 output whole when both lanes have ended.
 
 The model bench ran its block runs in four jobs, which signoff counted as
-one core, and the held whole-circuit run took about as long as the other
-five block runs one after another. It now runs them in two jobs.
+one core. In the CI run of 32e6cff it ran them in two, and the planted DAC
+fault's model runs at slow_cold and slow_hot took about 3 minutes each,
+two at a time: the noise run, whose two operating points take gmin
+stepping at -40 C, ended 173 s after the start at slow_cold, behind the
+four short runs in the same job. The held run and the noise run now start
+first in jobs of their own, and the four short runs share a third: the
+bench took 76 s at slow_cold alone on the machine, with every figure the
+same as in that CI run (model, slow_cold, signoff sim).
