@@ -1595,7 +1595,8 @@ noise runs (section 10.9), while the drawn DAC cost about 7% (section
 and the model's share of the planted DAC fault, which reruns the model
 bench at every corner.
 
-The commits 5eb448b, c7c48b9 and 50cf123 named in this section were made
+The commits 5eb448b, c7c48b9 and 50cf123 named in this section and in
+section 10.12 were made
 in a session whose work did not land. Their tree, with the documentation
 written from the run of 50cf123, was committed again as db68f70, and the
 runs are cited by the names under which they were made.
@@ -1642,8 +1643,9 @@ stage, typ and ten samples        codes 107 to 149, offsets    the same codes in
                                                                each within 1.7 uV
 stage, slow_cold                  code 127, 19.6 to 21.3 uV    code 127, 19.84 uV, settling
                                   over the corners (CI)        34.64 ns, 0.99938 V
-stage, slow_hot, fast_cold,       code 127 (CI)                code 127, 21.05, 21.19 and
-fast_hot                                                       21.10 uV
+stage, the other three corners    code 127 (CI)                code 127, 21.05 (slow_hot),
+                                                               21.19 (fast_cold) and
+                                                               21.10 uV (fast_hot)
 background, five corners          20.24 to 22.25 uV, code 127  20.44 to 22.06 uV, code 127
                                   kept (section 10.11)         kept, settled 0.99905 to
                                                                0.99938 V
@@ -1732,3 +1734,60 @@ four short runs in the same job. The held run and the noise run now start
 first in jobs of their own, and the four short runs share a third: the
 bench took 76 s at slow_cold alone on the machine, with every figure the
 same as in that CI run (model, slow_cold, signoff sim).
+
+10.17 CI time after the cuts
+----------------------------
+
+Two clean-clone CI runs were made after the cuts of sections 10.14 to
+10.16, with the shared folder beside the clone and nothing else running on
+the machine, and are given in the following table against the last run
+before them.
+
+=======  ====================================================  ======  =======  ======
+Commit   Change                                                Wall    CPU      Result
+=======  ====================================================  ======  =======  ======
+50cf123  five drawn blocks (section 10.13)                     38.9 m  237.7 m  pass
+32e6cff  reltol=3e-4, Verilator harness, KLU in block          37.9 m  212.2 m  pass
+         benches, block configurations on a lane of their own
+d16ba0e  default solver again in sc_gain and sc_switch, held   27.8 m  156.4 m  pass
+         and noise runs first in the model
+=======  ====================================================  ======  =======  ======
+
+The stage decks, the drift, untrimmed and background decks and their
+figures were the same in both runs after the cuts, to the last digit that
+signoff prints. The sums of the run times over each bench's runs (from the
+times of each run's files) were:
+
+=============  ====  ===========  ===========
+Bench          Runs  32e6cff      d16ba0e
+=============  ====  ===========  ===========
+stage          15    62.5 min     40.0 min
+drift          10    50.3 min     33.5 min
+untrimmed      20    20.0 min     16.1 min
+background     5     19.6 min     16.5 min
+model          5     8.9 min      6.3 min
+sc_switch      5     5.5 min      6.1 min
+bias_startup   5     6.0 min      4.4 min
+flow           1     4.3 min      3.5 min
+=============  ====  ===========  ===========
+
+The rows of the stage configuration took 27.1 and 19.4 minutes and its
+faults 8.4 and 6.7 minutes. A stage run took 4.17 minutes on average in
+the first run, seven side by side, 2.67 minutes in the second, and 3.0
+minutes alone on the machine between them (181 s, stage, typ, ngspice
+rusage), for the same deck and the same time points. Most of the
+difference between the two runs is the machine's speed under a full load,
+which varied by about half within the hour, and only a small part the two
+changes of d16ba0e. The run of record, d16ba0e, is within both limits, and
+the row ci_runtime left signoff/pending; the margin of 18% on the CPU time
+holds only on a machine as quiet as in that run.
+
+The drift bench repeats the 27 C calibration of the stage bench's ten
+samples at typ: the same dies, and the same trim code in each of the ten
+(stage and drift, typ, CI of 32e6cff), about two thirds of its 33.5 to
+50.3 minutes. signoff runs each bench in a folder of its own and shares no
+run between benches, so the repetition stays. It is the largest cut left
+if the drawing of the remaining blocks takes CI over its limits again, and
+it would need either a way in signoff to hand one bench's run to another,
+or a change of the plan.
+

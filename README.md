@@ -42,26 +42,26 @@ drawn blocks" below). The latch, the phase generator and the level
 shifters are simulated from their schematics, with estimated wire loads
 between blocks. The table gives each row of the specification with its
 latest figure and the run that made it. "CI" is the clean-clone run of
-`.ci/run` on commit 50cf123, whose sign-off reports hold the figure of
+`.ci/run` on commit d16ba0e, whose sign-off reports hold the figure of
 every row at each corner and mismatch sample.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset after calibration | within 200 uV | 19.6 to 21.3 uV | stage, five corners, five drawn blocks, CI |
+| Offset after calibration | within 200 uV | 19.8 to 21.2 uV | stage, five corners, five drawn blocks, CI |
 | Trim code found | not 0 or 255 | 127 | stage, five corners, five drawn blocks, CI |
 | Calibration cycles after reset | at most 160 | 117 to 118 | stage, five corners, five drawn blocks, CI |
 | Settling of a 1 V step to 0.1% | at most 90 ns | 23.5 to 34.6 ns | stage, five corners, five drawn blocks, CI |
 | Settled output for +0.5 V in | 0.995 to 1.005 V | 0.99933 V | stage, typ, five drawn blocks, CI |
-| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99905 to 0.99937 V | stage, five corners, five drawn blocks, CI |
-| Supply power | at most 2 mW | 0.998 mW | stage, typ, five drawn blocks, CI |
-| Offset after calibration, mismatch | within 200 uV | -40.6 to +59.7 uV | stage, typ, 10 mismatch samples, five drawn blocks, CI |
+| Settled output for +0.5 V in | 0.99 to 1.01 V | 0.99905 to 0.99938 V | stage, five corners, five drawn blocks, CI |
+| Supply power | at most 2 mW | 1.001 mW | stage, typ, five drawn blocks, CI |
+| Offset after calibration, mismatch | within 200 uV | -40.4 to +60.1 uV | stage, typ, 10 mismatch samples, five drawn blocks, CI |
 | Trim code found, mismatch | not 0 or 255 | 107 to 149 | stage, typ, 10 mismatch samples, five drawn blocks, CI |
 | Untrimmed offset sigma | at most 3 mV, stretch 1.5 mV | 1.253 mV | untrimmed, typ, 20 mismatch samples, five drawn blocks, CI |
 | OTA DC gain | at least 60 dB | 73.2 to 74.7 dB | ota_ac, five corners, extracted core, CMFB and bias, CI (and the core's configuration) |
 | Loop phase margin, 200 fF | at least 60 deg | 82.8 to 85.1 deg | loop, five corners, extracted core, CMFB and bias, CI |
 | CM loop phase margin, worse load | at least 45 deg | 79.8 to 81.6 deg | cmfb_loop, five corners, extracted core, network, CMFB and bias, CI |
-| Bias start-up | at most 2000 ns | 16.1 to 53.6 ns | bias_startup, five corners, extracted core and bias, CI |
-| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -278 to +354 uV, missed | drift, typ, 10 mismatch samples, five drawn blocks, CI |
+| Bias start-up | at most 2000 ns | 16.0 to 53.5 ns | bias_startup, five corners, extracted core and bias, CI |
+| Drift, 27 C calibration to 125 C, mismatch | within 200 uV (stretch) | -278 to +353 uV, missed | drift, typ, 10 mismatch samples, five drawn blocks, CI |
 | AVDD at which bias_ok rises on a ramp | below 3.0 V (own) | 2.05 to 2.36 V | bias_startup, five corners, extracted core and bias, CI |
 | Trim step at the OTA input | 59.5 to 80.5 uV (own) | 69.9 to 70.8 uV | dac_weights, five corners, extracted core and DAC, CI (the DAC's configuration) |
 | Worst carry DNL | within 0.33 LSB (own) | -0.004 LSB | dac_weights, five corners, extracted core and DAC, CI (the DAC's configuration) |
@@ -74,11 +74,11 @@ every row at each corner and mismatch sample.
 | Wide-metal spacing | no violation (own) | 0 | layout_rules, GDS of the five drawn blocks, CI |
 | Drawn blocks DRC and LVS | clean | 0 errors, match, in each of the five | signoff run of each block's configuration, CI |
 | Offset after calibration, 1000 draws | within 200 uV | worst 89.2 to 137.5 uV | model, five corners, fitted from the five drawn blocks, CI |
-| Model against transistors, settled output | within 2 mV | 0.36 to 0.42 mV | model, five corners, five drawn blocks, CI |
+| Model against transistors, settled output | within 2 mV | 0.35 to 0.43 mV | model, five corners, five drawn blocks, CI |
 | Logic bench failures, unknown outputs after reset | 0 | 0 and 0 | rtl, around the stage model, CI |
 | Routing violations, setup and hold slack | 0, at least 0 ns | 0, 74.6 ns, 0.115 ns | flow, slow and fast Liberty with a 5% derate, CI |
 | Gain error and INL at 0.5 V in | (record) | -0.70 mV and 5.7 uV | linearity, typ, extracted core, make linearity |
-| Offset after a background search | within 200 uV (own) | 20.2 to 22.3 uV | background, five corners, five drawn blocks, CI |
+| Offset after a background search | within 200 uV (own) | 20.4 to 22.1 uV | background, five corners, five drawn blocks, CI |
 | Settled output after a background search | 0.99 to 1.01 V (own) | 0.99905 to 0.99938 V | background, five corners, five drawn blocks, CI |
 | Worst kept offset, background searches, 1000 draws | within 200 uV (own) | worst 90.5 to 137.5 uV | model, five corners, fitted from the five drawn blocks, CI |
 | Worst offset over a 27 to 125 C ramp, code held | (record) | 247.5 uV | tracking, typ, 1000 draws, model of the extracted core, make tracking |
@@ -91,16 +91,19 @@ stage configuration, and the rows of the network, the CMFB, the DAC's trim
 step and the bias generator's gm gate the configurations of those blocks.
 
 Against the CI run with three drawn blocks (8167afc), the offset after
-calibration at the five corners moved from 19.5 to 21.1 uV to 19.6 to
-21.3 uV, the settling from 23.2 to 34.5 ns to 23.5 to 34.6 ns, the trim step
-stayed at 69.9 to 70.8 uV, and the supply power fell from 1.010 to
-0.998 mW, because the extracted resistors of the bias generator lie about
-1% above their schematic values. The mismatch figures moved because the
-same seeds now give other dies: the untrimmed sigma went from 1.004 to
-1.253 mV, within the spread of 20 samples and near the model's 1.20 mV, and
-the held-code drift of the ten samples went from -156 to +179 uV to -278 to
-+354 uV, which misses the stretch row and stands on signoff/pending (design
-notes, section 10.10).
+calibration at the five corners moved from 19.5 to 21.1 uV to 19.8 to
+21.2 uV, the settling from 23.2 to 34.5 ns to 23.5 to 34.6 ns, the trim step
+stayed at 69.9 to 70.8 uV, and the supply power went from 1.010 to
+1.001 mW: the extracted resistors of the bias generator lie about 1% above
+their schematic values, which took it to 0.998 mW in the first runs with
+five drawn blocks, and the looser Newton tolerance of the whole-circuit
+benches moved the start of the search by one clock cycle, and the power
+with it, by 0.3% (design notes, section 10.14). The mismatch figures moved
+because the same seeds now give other dies: the untrimmed sigma went from
+1.004 to 1.253 mV, within the spread of 20 samples and near the model's
+1.20 mV, and the held-code drift of the ten samples went from -156 to
++179 uV to -278 to +353 uV, which misses the stretch row and stands on
+signoff/pending (design notes, section 10.10).
 
 The power-up record was made again with the current logic and the five
 drawn blocks, and both cases end with done high and the offset within
@@ -289,8 +292,9 @@ matplotlib.
 
 `make model` runs the model bench at the five corners. At each corner it
 fits the model from its block benches, runs 1000 fixed-seed mismatch draws
-of the search in the model and compares the model's settled output with a
-held-code run of the whole circuit. `make rtl` runs the logic bench, the
+of the search in the model, in a harness that Verilator compiles, and
+compares the model's settled output with a held-code run of the whole
+circuit. `make rtl` runs the logic bench, the
 reset test and the OpenROAD flow of swecal_ctrl, whose work folder is
 build/flow. `make datasheet` writes doc/datasheet.rst and its plots from
 the last sign-off run in build/signoff, so `make signoff` must have run
@@ -314,16 +318,18 @@ crossings of the ranges, and the stage at the three hot crossings at 3.0 V.
 
 ## 7. Run times
 
-`make typ` took 3.5 to 4.4 minutes on one thread on the design machine
-(stage, typ, five drawn blocks, nothing else running, 212 s at the start
-of one day and 255 to 265 s at its end), against a target of 3 minutes,
-which is still open. CI (`.ci/run` on a clean clone with an empty HOME)
-took 38.9 minutes and 237.7 CPU minutes on the 8 cores of the design
-machine on commit 50cf123, against 30 minutes and 190 CPU minutes, which
-are missed and stand on signoff/pending. The same run with three drawn
-blocks had taken 26.9 minutes and 182.2 CPU minutes. The solver settings
-and records behind these times are in the design notes, sections 3.8 to
-3.10 and 10.8 to 10.13.
+The stage bench at typ took 3.0 to 3.1 minutes on one thread alone on the
+design machine (181 and 184 s, stage deck, five drawn blocks), against a
+target of 3 minutes, which is still open. CI (`.ci/run` on a clean clone
+with an empty HOME) took 27.8 minutes and 156.4 CPU minutes on the 8 cores
+of the design machine on commit d16ba0e, within 30 minutes and 190 CPU
+minutes. The same stage decks had taken 37.9 minutes and 212.2 CPU minutes
+on commit 32e6cff an hour before, when each stage run took 4.2 minutes in
+CI against 2.7 in the later run and 3.0 alone between them, so the
+machine's speed under a full load varies by about half and the margin
+holds only on a quiet machine. The solver settings and records behind
+these times are in the design notes, sections 3.8 to 3.10 and 10.8 to
+10.17.
 
 The supply power row is the power drawn from AVDD, DVDD and vcm in the
 stage transient. The DVDD part is that of the kit buffers and the level
