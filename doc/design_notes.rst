@@ -1672,8 +1672,14 @@ The model bench runs the harness of the stage model and trim logic over
 harness now builds with Verilator (make harness). Verilator's $sscanf
 returns -1, where Icarus returns the count of conversions, when a line ends
 before its format, so the harness's readers of parameters, draws and
-inputs now split each line into words by hand and read each word alone;
-the checks on the count of words and on each number are those of before.
+inputs now split each line into words by hand and read each word alone.
+The count of words is checked as before, and each number must be a whole
+word of the form of a real, and a draw index a word of digits, as strict
+as Icarus's reading of a number with nothing after it; a first cut that
+took any word of number characters let "1-2" through in Verilator. It ran
+in the CI runs of 32e6cff and d16ba0e, whose files hold no such word, and
+was mended after them; the mended harness gave the same search, steps and
+held output to the last digit in Verilator and in Icarus.
 Icarus read the new harness to the same output as the old one, and the
 Verilator build gave the search over a quarter of the draws in 1.0 s
 against 24 s in Icarus, with its draw table and its background steps the

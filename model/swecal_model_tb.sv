@@ -167,14 +167,39 @@ module swecal_model_tb;
         return word_count(line) == 0;
     endfunction
 
-    // A number is a word of digits, signs, points and exponents that reads
-    // as one real
+    // A number is a whole word of the form [sign] digits [. digits]
+    // [e [sign] digits], with a digit before or after the point
+    function automatic bit is_digit(input byte character);
+        return character >= "0" && character <= "9";
+    endfunction
+
     function automatic bit is_number_word(input string word);
+        int place;
+        int digits;
+        place = 0;
+        digits = 0;
+        if (place < word.len() && (word[place] == "+" || word[place] == "-")) place++;
+        while (place < word.len() && is_digit(word[place])) begin place++; digits++; end
+        if (place < word.len() && word[place] == ".") begin
+            place++;
+            while (place < word.len() && is_digit(word[place])) begin place++; digits++; end
+        end
+        if (digits == 0) return 1'b0;
+        if (place < word.len() && (word[place] == "e" || word[place] == "E")) begin
+            place++;
+            if (place < word.len() && (word[place] == "+" || word[place] == "-")) place++;
+            digits = 0;
+            while (place < word.len() && is_digit(word[place])) begin place++; digits++; end
+            if (digits == 0) return 1'b0;
+        end
+        return place == word.len();
+    endfunction
+
+    // A draw index is a whole word of digits
+    function automatic bit is_index_word(input string word);
         if (word.len() == 0) return 1'b0;
-        for (int index = 0; index < word.len(); index++)
-            if (!((word[index] >= "0" && word[index] <= "9") || word[index] == "+" || word[index] == "-"
-                  || word[index] == "." || word[index] == "e" || word[index] == "E"))
-                return 1'b0;
+        for (int place = 0; place < word.len(); place++)
+            if (!is_digit(word[place])) return 1'b0;
         return 1'b1;
     endfunction
 
@@ -347,7 +372,7 @@ module swecal_model_tb;
         while ($fgets(line, file) > 0) begin
             line_number++;
             if (is_blank(line) || is_comment(line)) continue;
-            ok = word_count(line) == DRAW_VALUES + 1 && is_number_word(word_of(line, 0))
+            ok = word_count(line) == DRAW_VALUES + 1 && is_index_word(word_of(line, 0))
                  && $sscanf(word_of(line, 0), "%d", index) == 1;
             for (int place = 0; place < DRAW_VALUES; place++) begin
                 read_number(word_of(line, place + 1), number, good);
