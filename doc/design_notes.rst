@@ -1679,7 +1679,11 @@ as Icarus's reading of a number with nothing after it; a first cut that
 took any word of number characters let "1-2" through in Verilator. It ran
 in the CI runs of 32e6cff and d16ba0e, whose files hold no such word, and
 was mended after them; the mended harness gave the same search, steps and
-held output to the last digit in Verilator and in Icarus.
+held output to the last digit in Verilator and in Icarus. Two slips of the
+first cuts: a function that returned a queue of words crashed Icarus's
+vvp, so the words are taken one at a time by position; and "\r" is no
+escape of SystemVerilog, so Icarus read it as the letter r and split
+"c_refresh" there, and the carriage return is now written as 8'd13.
 Icarus read the new harness to the same output as the old one, and the
 Verilator build gave the search over a quarter of the draws in 1.0 s
 against 24 s in Icarus, with its draw table and its background steps the
